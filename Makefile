@@ -1,0 +1,55 @@
+# ==============================================================================
+# Makefile  netlists, simulations and tests of zanli-polyphase
+# ==============================================================================
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+PYTHON   ?= .venv/bin/python
+CONFIG   := signoff/zanli_polyphase.toml
+CORNER   ?= tt
+CELLS    := zp_ota zp_ota_acc zp_bias zp_clkgen zp_boost zp_sumdelay zp_adb zp_acc
+NETLISTS := $(CELLS:%=build/netlists/%.spice)
+
+.PHONY: all setup netlists sim bench test signoff main clean
+
+all: netlists
+
+# ------------------------------------------------------------------------------
+# Set-up
+# ------------------------------------------------------------------------------
+setup: .venv/done
+
+.venv/done: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+# ------------------------------------------------------------------------------
+# Netlists from the schematics
+# ------------------------------------------------------------------------------
+netlists: $(NETLISTS)
+
+build/netlists/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch) tools/netlist.py | .venv/done
+	$(PYTHON) tools/netlist.py build/netlists $*
+
+# ------------------------------------------------------------------------------
+# Simulation and tests
+# ------------------------------------------------------------------------------
+# one bench at one corner, e.g. make bench BENCH=sfdr CORNER=tt
+bench: netlists setup
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the whole core at typical, with its output spectrum
+main: netlists setup
+	signoff sim $(CONFIG) sfdr --corner tt
+	$(PYTHON) tools/plot_spectrum.py build/signoff/zanli_polyphase doc/spectrum_tt.png
+
+test: netlists setup
+	$(PYTHON) -m pytest -q
+
+signoff: netlists setup
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,84 @@
+# ==============================================================================
+# record.py  tone record of the interpolator from bench tables
+# ==============================================================================
+"""Cuts the coherent record out of a whole-core run and takes its figures.
+
+Input period timing comes from dac_clk, which rises at the start of c1. The
+input is read just before the summer's sampling closes at the end of c5. Each
+output sample is read two ways: 0.2 ns before its correct slot ends, and as the
+mean of the pin waveform over its whole 16.7 ns slot, so an output that is only
+right at the read instant still shows in the second record.
+"""
+
+import numpy as np
+
+from .spectrum import analyse, sample_at, slot_averages
+from .wrdata import MeasureError
+
+PERIOD = 50e-9
+SLOT = PERIOD / 6
+RECORD_PERIODS = 64
+TONE_BIN = 7
+READ_EARLY = 0.2e-9
+INPUT_EARLY = 0.5e-9
+
+LINES = ("p1 p2 p1a p2a e1 o1 e2 o2 e2a o2a te to s1 s1a k0 k1 k2 k3 k4e k4o k5e k5o d0 d1 d2e d2o kp kc rst").split()
+SWITCHED_NODES = ("t1p t1n t2p t2n t3p t3n t4p t4n vicm vocm").split()
+
+
+def rising_edges(time, value, threshold):
+    above = value > threshold
+    index = np.flatnonzero(~above[:-1] & above[1:])
+    return time[index] + (threshold - value[index]) * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
+
+
+def period_starts(time, dac_clk, threshold, after):
+    """c1 starts of the record's input periods, the first at or after the given time."""
+    edges = rising_edges(time, dac_clk, threshold)
+    edges = edges[edges >= after]
+    if len(edges) < RECORD_PERIODS + 2:
+        raise MeasureError(f"dac_clk has {len(edges)} rising edges after {after:.4g} s; the record needs {RECORD_PERIODS + 2}")
+    spacing = np.diff(edges[:RECORD_PERIODS + 2])
+    if np.any(np.abs(spacing - PERIOD) > 0.05e-9):
+        raise MeasureError(f"dac_clk period runs {spacing.min():.5g} to {spacing.max():.5g} s, not {PERIOD:.4g} s")
+    return edges[:RECORD_PERIODS + 1]
+
+
+def tone_spectra(columns, threshold, after):
+    """Spectra of the point-read output, the slot-averaged output and the input, for the record after the given time."""
+    time = columns["time"]
+    starts = period_starts(time, columns["v(dac_clk)"], threshold, after)
+    inputs = sample_at(time, columns["v(inp)"] - columns["v(inn)"], starts[:-1] + 5 * SLOT - INPUT_EARLY)
+    output = columns["v(outp)"] - columns["v(outn)"]
+    # input period n comes out in period n + 1, branch p in slot 2p + 1
+    slots = (starts[1:, None] + 2 * SLOT * np.arange(3)).ravel()
+    point = analyse(sample_at(time, output, slots + SLOT - READ_EARLY), TONE_BIN)
+    average = analyse(slot_averages(time, output, slots, 2 * SLOT), TONE_BIN)
+    return point, average, analyse(inputs, TONE_BIN)
+
+
+def tone_figures(columns, threshold, after, design_gain_db):
+    """SFDR, gain error and spur levels of the record that starts at the first input period after the given time."""
+    point, average, source = tone_spectra(columns, threshold, after)
+    worst = min(point, average, key=lambda spectrum: spectrum.sfdr_dbc)
+    return {
+        "sfdr_dbc": worst.sfdr_dbc,
+        "sfdr_point_dbc": point.sfdr_dbc,
+        "sfdr_average_dbc": average.sfdr_dbc,
+        "gain_err_db": 20 * np.log10(point.tone_amplitude / source.tone_amplitude) - design_gain_db,
+        "image_17m8_dbc": worst.level_dbc(57),
+        "image_22m2_dbc": worst.level_dbc(71),
+        "hd2_dbc": worst.level_dbc(2 * TONE_BIN),
+        "hd3_dbc": worst.level_dbc(3 * TONE_BIN),
+        "worst_spur_mhz": worst.worst_spur_bin / (RECORD_PERIODS * PERIOD) / 1e6,
+        "input_vpp_diff": 2 * source.tone_amplitude,
+    }
+
+
+def stress(columns, node_names, line_names):
+    """Largest voltage a boosted line puts across a switch: at each instant, the highest line less the lowest switched node."""
+    if not node_names or not line_names:
+        raise MeasureError("stress needs switched nodes and boosted lines")
+    highest = np.max([columns[name] for name in line_names], axis=0)
+    lowest = np.min([columns[name] for name in node_names], axis=0)
+    return float(np.max(highest - lowest)), float(np.max(highest))

@@ -1,0 +1,131 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {zp_ota  telescopic opamp with SC common-mode feedback} -200 -260 0 0 0.4 0.4 {}
+C {iopin.sym} -200 -200 0 0 {name=p0 lab=vdd}
+C {iopin.sym} -200 -180 0 0 {name=p1 lab=vss}
+C {ipin.sym} -200 -160 0 0 {name=p2 lab=inp}
+C {ipin.sym} -200 -140 0 0 {name=p3 lab=inn}
+C {opin.sym} -200 -120 0 0 {name=p4 lab=outp}
+C {opin.sym} -200 -100 0 0 {name=p5 lab=outn}
+C {ipin.sym} -200 -80 0 0 {name=p6 lab=vocm}
+C {ipin.sym} -200 -60 0 0 {name=p7 lab=vbn}
+C {ipin.sym} -200 -40 0 0 {name=p8 lab=vbc}
+C {ipin.sym} -200 -20 0 0 {name=p9 lab=vbp}
+C {ipin.sym} -200 0 0 0 {name=p10 lab=ph1}
+C {ipin.sym} -200 20 0 0 {name=p11 lab=ph2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M1 l=0.4u w=\{60u*k\} ng=\{12*k\} m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -30 0 1 {name=l0d sig_type=std_logic lab=x1}
+C {lab_pin.sym} 180 0 0 0 {name=l0g sig_type=std_logic lab=inp}
+C {lab_pin.sym} 220 30 0 1 {name=l0s sig_type=std_logic lab=tail}
+C {lab_pin.sym} 220 0 0 1 {name=l0b sig_type=std_logic lab=vss}
+T {input pair: gm/Id about 18 at 125 uA per k, L 0.4 keeps the input capacitance low} 240 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 0 0 0 {name=M2 l=0.4u w=\{60u*k\} ng=\{12*k\} m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 -30 0 1 {name=l1d sig_type=std_logic lab=x2}
+C {lab_pin.sym} 600 0 0 0 {name=l1g sig_type=std_logic lab=inn}
+C {lab_pin.sym} 640 30 0 1 {name=l1s sig_type=std_logic lab=tail}
+C {lab_pin.sym} 640 0 0 1 {name=l1b sig_type=std_logic lab=vss}
+T {input pair: gm/Id about 18 at 125 uA per k, L 0.4 keeps the input capacitance low} 660 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M3 l=0.5u w=\{80u*k\} ng=\{16*k\} m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 -30 0 1 {name=l2d sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1020 0 0 0 {name=l2g sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 1060 30 0 1 {name=l2s sig_type=std_logic lab=x1}
+C {lab_pin.sym} 1060 0 0 1 {name=l2b sig_type=std_logic lab=vss}
+T {cascode: L 0.5 for gain at Vds 0.3 V, source pole still near 2 GHz} 1080 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 0 0 0 {name=M4 l=0.5u w=\{80u*k\} ng=\{16*k\} m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 -30 0 1 {name=l3d sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1440 0 0 0 {name=l3g sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 1480 30 0 1 {name=l3s sig_type=std_logic lab=x2}
+C {lab_pin.sym} 1480 0 0 1 {name=l3b sig_type=std_logic lab=vss}
+T {cascode: L 0.5 for gain at Vds 0.3 V, source pole still near 2 GHz} 1500 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 0 0 0 {name=M5 l=4u w=\{200u*k\} ng=\{20*k\} m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1900 30 0 1 {name=l4d sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1860 0 0 0 {name=l4g sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1900 -30 0 1 {name=l4s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1900 0 0 1 {name=l4b sig_type=std_logic lab=vdd}
+T {PMOS load: L 4 sets the gain (VA near 40 V), Vdsat below 0.2 V for the upper window} 1920 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 0 0 0 {name=M6 l=4u w=\{200u*k\} ng=\{20*k\} m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 30 0 1 {name=l5d sig_type=std_logic lab=outp}
+C {lab_pin.sym} 2280 0 0 0 {name=l5g sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2320 -30 0 1 {name=l5s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2320 0 0 1 {name=l5b sig_type=std_logic lab=vdd}
+T {PMOS load: L 4 sets the gain (VA near 40 V), Vdsat below 0.2 V for the upper window} 2340 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 260 0 0 {name=M7 l=0.5u w=\{50u*k\} ng=\{10*k\} m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 230 0 1 {name=l6d sig_type=std_logic lab=tail}
+C {lab_pin.sym} 180 260 0 0 {name=l6g sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 220 290 0 1 {name=l6s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 260 0 1 {name=l6b sig_type=std_logic lab=vss}
+T {tail half on vbn: 125 uA per k, Vdsat near 0.1 V for the lower window} 240 300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 260 0 0 {name=M8 l=0.5u w=\{50u*k\} ng=\{10*k\} m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 230 0 1 {name=l7d sig_type=std_logic lab=tail}
+C {lab_pin.sym} 600 260 0 0 {name=l7g sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} 640 290 0 1 {name=l7s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 640 260 0 1 {name=l7b sig_type=std_logic lab=vss}
+T {tail half on the CMFB node, equal to M7} 660 300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 260 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 230 0 1 {name=l8d sig_type=std_logic lab=sp}
+C {lab_pin.sym} 1020 260 0 0 {name=l8g sig_type=std_logic lab=ph1}
+C {lab_pin.sym} 1060 290 0 1 {name=l8s sig_type=std_logic lab=vocm}
+C {lab_pin.sym} 1060 260 0 1 {name=l8b sig_type=std_logic lab=vss}
+T {CMFB switch, boosted gate, small to limit injection} 1080 300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 260 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 230 0 1 {name=l9d sig_type=std_logic lab=bp}
+C {lab_pin.sym} 1440 260 0 0 {name=l9g sig_type=std_logic lab=ph1}
+C {lab_pin.sym} 1480 290 0 1 {name=l9s sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1480 260 0 1 {name=l9b sig_type=std_logic lab=vss}
+T {CMFB switch, boosted gate} 1500 300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 260 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1900 230 0 1 {name=l10d sig_type=std_logic lab=sp}
+C {lab_pin.sym} 1860 260 0 0 {name=l10g sig_type=std_logic lab=ph2}
+C {lab_pin.sym} 1900 290 0 1 {name=l10s sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1900 260 0 1 {name=l10b sig_type=std_logic lab=vss}
+T {CMFB switch, boosted gate} 1920 300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 260 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 230 0 1 {name=l11d sig_type=std_logic lab=bp}
+C {lab_pin.sym} 2280 260 0 0 {name=l11g sig_type=std_logic lab=ph2}
+C {lab_pin.sym} 2320 290 0 1 {name=l11s sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} 2320 260 0 1 {name=l11b sig_type=std_logic lab=vss}
+T {CMFB switch, boosted gate} 2340 300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 520 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 490 0 1 {name=l12d sig_type=std_logic lab=sn}
+C {lab_pin.sym} 180 520 0 0 {name=l12g sig_type=std_logic lab=ph1}
+C {lab_pin.sym} 220 550 0 1 {name=l12s sig_type=std_logic lab=vocm}
+C {lab_pin.sym} 220 520 0 1 {name=l12b sig_type=std_logic lab=vss}
+T {CMFB switch, boosted gate} 240 560 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 520 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 490 0 1 {name=l13d sig_type=std_logic lab=bn}
+C {lab_pin.sym} 600 520 0 0 {name=l13g sig_type=std_logic lab=ph1}
+C {lab_pin.sym} 640 550 0 1 {name=l13s sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 640 520 0 1 {name=l13b sig_type=std_logic lab=vss}
+T {CMFB switch, boosted gate} 660 560 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 520 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 490 0 1 {name=l14d sig_type=std_logic lab=sn}
+C {lab_pin.sym} 1020 520 0 0 {name=l14g sig_type=std_logic lab=ph2}
+C {lab_pin.sym} 1060 550 0 1 {name=l14s sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1060 520 0 1 {name=l14b sig_type=std_logic lab=vss}
+T {CMFB switch, boosted gate} 1080 560 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 520 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 490 0 1 {name=l15d sig_type=std_logic lab=bn}
+C {lab_pin.sym} 1440 520 0 0 {name=l15g sig_type=std_logic lab=ph2}
+C {lab_pin.sym} 1480 550 0 1 {name=l15s sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} 1480 520 0 1 {name=l15b sig_type=std_logic lab=vss}
+T {CMFB switch, boosted gate} 1500 560 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1880 520 0 0 {name=C1 model=cap_cmim w=\{3.6u*sqrt(k)\} l=\{3.6u*sqrt(k)\} m=1 spiceprefix=X}
+C {lab_pin.sym} 1880 490 0 1 {name=l16a sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1880 550 0 1 {name=l16b sig_type=std_logic lab=cmfb}
+T {CMFB sense cap, one cell scaled with k (about 19 fF per k)} 1920 560 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2300 520 0 0 {name=C2 model=cap_cmim w=\{3.6u*sqrt(k)\} l=\{3.6u*sqrt(k)\} m=1 spiceprefix=X}
+C {lab_pin.sym} 2300 490 0 1 {name=l17a sig_type=std_logic lab=outn}
+C {lab_pin.sym} 2300 550 0 1 {name=l17b sig_type=std_logic lab=cmfb}
+T {CMFB sense cap, one cell scaled with k (about 19 fF per k)} 2340 560 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 200 780 0 0 {name=C3 model=cap_cmim w=\{2.6u*sqrt(k)\} l=\{2.6u*sqrt(k)\} m=1 spiceprefix=X}
+C {lab_pin.sym} 200 750 0 1 {name=l18a sig_type=std_logic lab=sp}
+C {lab_pin.sym} 200 810 0 1 {name=l18b sig_type=std_logic lab=bp}
+T {CMFB refresh cap, half of the sense cap} 240 820 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 620 780 0 0 {name=C4 model=cap_cmim w=\{2.6u*sqrt(k)\} l=\{2.6u*sqrt(k)\} m=1 spiceprefix=X}
+C {lab_pin.sym} 620 750 0 1 {name=l19a sig_type=std_logic lab=sn}
+C {lab_pin.sym} 620 810 0 1 {name=l19b sig_type=std_logic lab=bn}
+T {CMFB refresh cap, half of the sense cap} 660 820 0 0 0.15 0.15 {}
