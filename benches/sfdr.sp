@@ -50,7 +50,7 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 cdac   dac_clk 0 50f
 
-.tran 0.1n 5.45u
+.tran 1n 5.45u
 .save v(inp) v(inn) v(outp) v(outn) v(dac_clk)
 .save v(xdut.t1p) v(xdut.t1n) v(xdut.t2p) v(xdut.t2n) v(xdut.t3p) v(xdut.t3n) v(xdut.t4p) v(xdut.t4n) v(xdut.vicm) v(xdut.vocm)
 .save v(xdut.p1) v(xdut.p2) v(xdut.p1a) v(xdut.p2a) v(xdut.e1) v(xdut.o1) v(xdut.e2) v(xdut.o2) v(xdut.e2a) v(xdut.o2a) v(xdut.te) v(xdut.to) v(xdut.s1) v(xdut.s1a) v(xdut.k0) v(xdut.k1) v(xdut.k2) v(xdut.k3) v(xdut.k4e) v(xdut.k4o) v(xdut.k5e) v(xdut.k5o) v(xdut.d0) v(xdut.d1) v(xdut.d2e) v(xdut.d2o) v(xdut.kp) v(xdut.kc) v(xdut.rst)

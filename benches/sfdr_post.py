@@ -15,6 +15,12 @@ PD_FALL = 50e-9
 RECORD_DELAY = 2e-6
 
 
+def design_gain_db():
+    """Gain of the quantised coefficient set at the tone."""
+    bprime, a_taps, x_gain = coeffs.quantised_coefficients(coeffs.capacitor_set())
+    return coeffs.image_figures(bprime, a_taps, x_gain)["gain_db"]
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -22,7 +28,7 @@ def main():
     # tone record
     names = ["time", "v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(dac_clk)"]
     columns = wrdata.read(folder / "sfdr.txt", names)
-    figures = record.tone_figures(columns, vdd / 2, PD_FALL + RECORD_DELAY, coeffs.design_gain_db())
+    figures = record.tone_figures(columns, vdd / 2, PD_FALL + RECORD_DELAY, design_gain_db())
 
     # boosted-switch stress
     nodes = ["v(inp)", "v(inn)", "v(outp)", "v(outn)"] + [f"v(xdut.{node})" for node in record.SWITCHED_NODES]

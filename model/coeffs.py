@@ -24,12 +24,12 @@ UNIT_SIDE = 5.0             # um
 MIN_SIDE = 1.14             # um, MIM.a
 GRID = 0.005                # um
 
-CF_ACC = 32                 # per accumulator branch
+CF_ACC = 30                 # per accumulator branch
 CF_SUM = 10
 CS_ADB = 10
-CE_ACC = 2
-CE_SUM = 1
-CE_ADB = 1
+CE_ACC = 8
+CE_SUM = 4
+CE_ADB = 4
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 XSCHEM = ROOT / "xschem"
@@ -277,6 +277,9 @@ def symbol_text(cap):
         'template="name=x1"',
         "}",
         "V {}", "S {}", "E {}",
+        "T {# ==================================================} -60 -90 0 0 0.15 0.15 {layer=8}",
+        f"T {{#  {cap.name}.sym  --  {cap.block} capacitor {cap.role}}} -60 -75 0 0 0.15 0.15 {{layer=8}}",
+        "T {# ==================================================} -60 -60 0 0 0.15 0.15 {layer=8}",
         "L 4 0 -30 0 -5 {}",
         "L 4 -10 -5 10 -5 {}",
         "L 4 -10 5 10 5 {}",

@@ -51,7 +51,7 @@ def netlist(cell, folder):
         raise SystemExit(f"netlist: xschem wrote no .subckt for {cell}")
     kept = [text for name, text in parts.items() if name == cell or name not in LEAF_CELLS]
     path = Path(folder) / f"{cell}.spice"
-    path.write_text(f"* {cell}: written by tools/netlist.py from xschem/{cell}.sch\n" + "\n\n".join(kept) + "\n.end\n")
+    path.write_text(f"* {cell}: written by tools/netlist.py from xschem/{cell}.sch\n" + "\n\n".join(kept) + "\n")
     return path
 
 

@@ -9,7 +9,9 @@ C {iopin.sym} -600 -380 0 0 {name=p_vss lab=vss}
 C {ipin.sym} -600 -360 0 0 {name=p_in lab=in}
 C {opin.sym} -600 -340 0 0 {name=p_out lab=out}
 C {ipin.sym} -600 -320 0 0 {name=p_vicm lab=vicm}
-T {zp_boost: bootstrapped drive of one phase line} -600 -520 0 0 0.5 0.5 {}
+T {============================================================
+zp_boost.sch  --  bootstrapped drive of one phase line
+============================================================} -600 -600 0 0 0.4 0.4 {}
 T {k = load / 100 fF. Out is pre-driven to vdd, then Cb (precharged to vicm) lifts it to about vdd + 0.8 vicm.} -600 -470 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=n1}
@@ -59,25 +61,25 @@ C {lab_pin.sym} -20 1400 0 0 {name=l30 lab=n2}
 C {lab_pin.sym} 20 1430 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 20 1400 0 1 {name=l32 lab=vss}
 T {long L delay} 60 1380 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MP5 l=0.4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MP5 l=0.4u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1630 0 1 {name=l33 lab=d2}
 C {lab_pin.sym} -20 1600 0 0 {name=l34 lab=d1}
 C {lab_pin.sym} 20 1570 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 20 1600 0 1 {name=l36 lab=vdd}
 T {long L delay, in phase with in} 60 1580 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MN5 l=0.4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MN5 l=0.4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 1 {name=l37 lab=d2}
 C {lab_pin.sym} -20 1800 0 0 {name=l38 lab=d1}
 C {lab_pin.sym} 20 1830 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 20 1800 0 1 {name=l40 lab=vss}
 T {long L delay} 60 1780 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2000 0 0 {name=MP9 l=0.13u w='max(0.5u,0.5u*k)' ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2000 0 0 {name=MP9 l=0.13u w='max(0.5u,0.25u*k)' ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2030 0 1 {name=l41 lab=d3}
 C {lab_pin.sym} -20 2000 0 0 {name=l42 lab=d2}
 C {lab_pin.sym} 20 1970 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 20 2000 0 1 {name=l44 lab=vdd}
 T {sharpens the slow delayed edge} 60 1980 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2200 0 0 {name=MN9 l=0.13u w='max(0.3u,0.25u*k)' ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2200 0 0 {name=MN9 l=0.13u w='max(0.3u,0.12u*k)' ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2170 0 1 {name=l45 lab=d3}
 C {lab_pin.sym} -20 2200 0 0 {name=l46 lab=d2}
 C {lab_pin.sym} 20 2230 0 1 {name=l47 lab=vss}
@@ -241,51 +243,69 @@ C {lab_pin.sym} 1180 600 0 0 {name=l148 lab=u}
 C {lab_pin.sym} 1220 570 0 1 {name=l149 lab=nup}
 C {lab_pin.sym} 1220 600 0 1 {name=l150 lab=wl}
 T {pre-drive, gate at x blocks out > vdd} 1260 580 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 800 0 0 {name=MWS1 l=0.13u w='max(0.3u,0.4u*k)' ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 800 0 0 {name=MWS1 l=0.13u w='max(0.5u,1.5u*k)' ng='max(1,floor(1*k))' m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 830 0 1 {name=l151 lab=wl}
 C {lab_pin.sym} 1180 800 0 0 {name=l152 lab=out}
 C {lab_pin.sym} 1220 770 0 1 {name=l153 lab=vdd}
 C {lab_pin.sym} 1220 800 0 1 {name=l154 lab=wl}
-T {well of MUP at vdd while out low} 1260 780 0 0 0.18 0.18 {}
+T {well of MUP back to vdd as fast as out falls} 1260 780 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1000 0 0 {name=MWS2 l=0.13u w='max(0.3u,0.4u*k)' ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1030 0 1 {name=l155 lab=wl}
 C {lab_pin.sym} 1180 1000 0 0 {name=l156 lab=g}
 C {lab_pin.sym} 1220 970 0 1 {name=l157 lab=out}
 C {lab_pin.sym} 1220 1000 0 1 {name=l158 lab=wl}
 T {well of MUP follows out while boosted} 1260 980 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=MUC l=0.13u w='max(0.3u,0.5u*k)' ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=MUC l=0.13u w='max(0.5u,1.5u*k)' ng='max(1,floor(1*k))' m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 1 {name=l159 lab=um}
 C {lab_pin.sym} 1180 1200 0 0 {name=l160 lab=vdd}
 C {lab_pin.sym} 1220 1230 0 1 {name=l161 lab=u}
 C {lab_pin.sym} 1220 1200 0 1 {name=l162 lab=vss}
-T {cascode: u reaches vdd + 0.5 V} 1260 1180 0 0 0.18 0.18 {}
+T {cascode 3x MUD, u reaches vdd + 0.5 V} 1260 1180 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1400 0 0 {name=MUD l=0.13u w='max(0.3u,0.5u*k)' ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1370 0 1 {name=l163 lab=vss}
 C {lab_pin.sym} 1180 1400 0 0 {name=l164 lab=bwb}
 C {lab_pin.sym} 1220 1430 0 1 {name=l165 lab=um}
 C {lab_pin.sym} 1220 1400 0 1 {name=l166 lab=vss}
 T {u low outside the boost window} 1260 1380 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1600 0 0 {name=MPC l=0.13u w='max(0.15u,2u*k)' ng='max(1,floor(2*k))' m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1570 0 1 {name=l167 lab=out}
-C {lab_pin.sym} 1180 1600 0 0 {name=l168 lab=vdd}
-C {lab_pin.sym} 1220 1630 0 1 {name=l169 lab=pdm}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1600 0 0 {name=MUCB l=0.13u w='max(0.2u,0.2u*k)' ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1570 0 1 {name=l167 lab=um}
+C {lab_pin.sym} 1180 1600 0 0 {name=l168 lab=k1}
+C {lab_pin.sym} 1220 1630 0 1 {name=l169 lab=vdd}
 C {lab_pin.sym} 1220 1600 0 1 {name=l170 lab=vss}
-T {cascode keeps pull-down within vdd + 0.1 V} 1260 1580 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1800 0 0 {name=MPD l=0.13u w='max(0.15u,2u*k)' ng='max(1,floor(2*k))' m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1770 0 1 {name=l171 lab=pdm}
-C {lab_pin.sym} 1180 1800 0 0 {name=l172 lab=inb}
-C {lab_pin.sym} 1220 1830 0 1 {name=l173 lab=vss}
+T {holds um near vdd - Vth in the window} 1260 1580 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1800 0 0 {name=MUV l=0.13u w='max(0.3u,1u*k)' ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1770 0 1 {name=l171 lab=u}
+C {lab_pin.sym} 1180 1800 0 0 {name=l172 lab=k1}
+C {lab_pin.sym} 1220 1830 0 1 {name=l173 lab=vdd}
 C {lab_pin.sym} 1220 1800 0 1 {name=l174 lab=vss}
-T {pull-down, fall of 100 fF*k in 0.15 ns} 1260 1780 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 2000 0 0 {name=CWX model=cparasitic C='2f+1f*k' spiceprefix=X}
-C {lab_pin.sym} 1200 1970 0 0 {name=l175 lab=x}
-C {lab_pin.sym} 1200 2030 0 0 {name=l176 lab=vss}
-T {estimated top-plate wire} 1240 1980 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 2200 0 0 {name=CWB model=cparasitic C='2f+25f*k' spiceprefix=X}
-C {lab_pin.sym} 1200 2170 0 0 {name=l177 lab=bot}
-C {lab_pin.sym} 1200 2230 0 0 {name=l178 lab=vss}
-T {Cb bottom plate to substrate and wire, about 6%} 1240 2180 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 0 0 0 {name=CWO model=cparasitic C='2f+1f*k' spiceprefix=X}
-C {lab_pin.sym} 1600 -30 0 0 {name=l179 lab=out}
-C {lab_pin.sym} 1600 30 0 0 {name=l180 lab=vss}
-T {estimated wire inside the cell} 1640 -20 0 0 0.18 0.18 {}
+T {lifts u to vdd - Vth before the kick, blocks above vdd} 1260 1780 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2000 0 0 {name=MPC l=0.13u w='max(0.15u,6u*k)' ng='max(1,floor(3*k))' m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1970 0 1 {name=l175 lab=out}
+C {lab_pin.sym} 1180 2000 0 0 {name=l176 lab=vdd}
+C {lab_pin.sym} 1220 2030 0 1 {name=l177 lab=pdm}
+C {lab_pin.sym} 1220 2000 0 1 {name=l178 lab=vss}
+T {cascode 3x MPD: pdm stays up while out falls, so Vds < vdd} 1260 1980 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2200 0 0 {name=MPD l=0.13u w='max(0.15u,2u*k)' ng='max(1,floor(2*k))' m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2170 0 1 {name=l179 lab=pdm}
+C {lab_pin.sym} 1180 2200 0 0 {name=l180 lab=inb}
+C {lab_pin.sym} 1220 2230 0 1 {name=l181 lab=vss}
+C {lab_pin.sym} 1220 2200 0 1 {name=l182 lab=vss}
+T {pull-down, fall of 100 fF*k in 0.15 ns} 1260 2180 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MPCB l=0.13u w='max(0.3u,0.3u*k)' ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 1 {name=l183 lab=pdm}
+C {lab_pin.sym} 1580 0 0 0 {name=l184 lab=n2}
+C {lab_pin.sym} 1620 30 0 1 {name=l185 lab=vdd}
+C {lab_pin.sym} 1620 0 0 1 {name=l186 lab=vss}
+T {holds pdm near vdd - Vth while out is high} 1660 -20 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 200 0 0 {name=CWX model=cparasitic C='2f+1f*k' spiceprefix=X}
+C {lab_pin.sym} 1600 170 0 0 {name=l187 lab=x}
+C {lab_pin.sym} 1600 230 0 0 {name=l188 lab=vss}
+T {estimated top-plate wire} 1640 180 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 400 0 0 {name=CWB model=cparasitic C='2f+25f*k' spiceprefix=X}
+C {lab_pin.sym} 1600 370 0 0 {name=l189 lab=bot}
+C {lab_pin.sym} 1600 430 0 0 {name=l190 lab=vss}
+T {Cb bottom plate to substrate and wire, about 6%} 1640 380 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 600 0 0 {name=CWO model=cparasitic C='2f+1f*k' spiceprefix=X}
+C {lab_pin.sym} 1600 570 0 0 {name=l191 lab=out}
+C {lab_pin.sym} 1600 630 0 0 {name=l192 lab=vss}
+T {estimated wire inside the cell} 1640 580 0 0 0.18 0.18 {}

@@ -7,6 +7,9 @@ template="name=x1"
 V {}
 S {}
 E {}
+T {# ==================================================} -60 -90 0 0 0.15 0.15 {layer=8}
+T {#  zp_cap_acc_b22.sym  --  zp_acc capacitor b'22} -60 -75 0 0 0.15 0.15 {layer=8}
+T {# ==================================================} -60 -60 0 0 0.15 0.15 {layer=8}
 L 4 0 -30 0 -5 {}
 L 4 -10 -5 10 -5 {}
 L 4 -10 5 10 5 {}
@@ -17,4 +20,4 @@ T {a} 5 18.75 0 0 0.15 0.15 {}
 T {b} 5 -27.5 0 0 0.15 0.15 {}
 T {@name} 15 -20 0 0 0.2 0.2 {}
 T {@symname} 15 0 0 0 0.2 0.2 {}
-T {10.631 u} 15 10 0 0 0.2 0.2 {}
+T {9.965 u} 15 10 0 0 0.2 0.2 {}

@@ -7,6 +7,9 @@ template="name=x1"
 V {}
 S {}
 E {}
+T {# ==================================================} -60 -90 0 0 0.15 0.15 {layer=8}
+T {#  zp_cap_sd_cf.sym  --  zp_sumdelay capacitor C_F} -60 -75 0 0 0.15 0.15 {layer=8}
+T {# ==================================================} -60 -60 0 0 0.15 0.15 {layer=8}
 L 4 0 -30 0 -5 {}
 L 4 -10 -5 10 -5 {}
 L 4 -10 5 10 5 {}

@@ -4,7 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {zp_ota  telescopic opamp with SC common-mode feedback} -200 -260 0 0 0.4 0.4 {}
+T {============================================================} -200 -300 0 0 0.3 0.3 {}
+T {zp_ota.sch  telescopic opamp with SC common-mode feedback} -200 -280 0 0 0.3 0.3 {}
+T {============================================================} -200 -260 0 0 0.3 0.3 {}
 C {iopin.sym} -200 -200 0 0 {name=p0 lab=vdd}
 C {iopin.sym} -200 -180 0 0 {name=p1 lab=vss}
 C {ipin.sym} -200 -160 0 0 {name=p2 lab=inp}
@@ -17,30 +19,30 @@ C {ipin.sym} -200 -40 0 0 {name=p8 lab=vbc}
 C {ipin.sym} -200 -20 0 0 {name=p9 lab=vbp}
 C {ipin.sym} -200 0 0 0 {name=p10 lab=ph1}
 C {ipin.sym} -200 20 0 0 {name=p11 lab=ph2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M1 l=0.4u w=\{60u*k\} ng=\{12*k\} m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M1 l=0.13u w=\{3u*k\} ng=\{k\} m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l0d sig_type=std_logic lab=x1}
 C {lab_pin.sym} 180 0 0 0 {name=l0g sig_type=std_logic lab=inp}
 C {lab_pin.sym} 220 30 0 1 {name=l0s sig_type=std_logic lab=tail}
 C {lab_pin.sym} 220 0 0 1 {name=l0b sig_type=std_logic lab=vss}
-T {input pair: gm/Id about 18 at 125 uA per k, L 0.4 keeps the input capacitance low} 240 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 0 0 0 {name=M2 l=0.4u w=\{60u*k\} ng=\{12*k\} m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input pair: shortest L and 24 uA/um, about 6 fF per k at the gate, gm/Id near 7.5} 240 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 0 0 0 {name=M2 l=0.13u w=\{3u*k\} ng=\{k\} m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 -30 0 1 {name=l1d sig_type=std_logic lab=x2}
 C {lab_pin.sym} 600 0 0 0 {name=l1g sig_type=std_logic lab=inn}
 C {lab_pin.sym} 640 30 0 1 {name=l1s sig_type=std_logic lab=tail}
 C {lab_pin.sym} 640 0 0 1 {name=l1b sig_type=std_logic lab=vss}
-T {input pair: gm/Id about 18 at 125 uA per k, L 0.4 keeps the input capacitance low} 660 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M3 l=0.5u w=\{80u*k\} ng=\{16*k\} m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input pair: shortest L and 24 uA/um, about 6 fF per k at the gate, gm/Id near 7.5} 660 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M3 l=1u w=\{40u*k\} ng=\{8*k\} m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 1 {name=l2d sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1020 0 0 0 {name=l2g sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 1060 30 0 1 {name=l2s sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1060 0 0 1 {name=l2b sig_type=std_logic lab=vss}
-T {cascode: L 0.5 for gain at Vds 0.3 V, source pole still near 2 GHz} 1080 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 0 0 0 {name=M4 l=0.5u w=\{80u*k\} ng=\{16*k\} m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode: L 1 gives the gain with the load, source pole near 1 GHz} 1080 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 0 0 0 {name=M4 l=1u w=\{40u*k\} ng=\{8*k\} m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 -30 0 1 {name=l3d sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1440 0 0 0 {name=l3g sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 1480 30 0 1 {name=l3s sig_type=std_logic lab=x2}
 C {lab_pin.sym} 1480 0 0 1 {name=l3b sig_type=std_logic lab=vss}
-T {cascode: L 0.5 for gain at Vds 0.3 V, source pole still near 2 GHz} 1500 40 0 0 0.15 0.15 {}
+T {cascode: L 1 gives the gain with the load, source pole near 1 GHz} 1500 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1880 0 0 0 {name=M5 l=4u w=\{200u*k\} ng=\{20*k\} m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1900 30 0 1 {name=l4d sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1860 0 0 0 {name=l4g sig_type=std_logic lab=vbp}
@@ -53,13 +55,13 @@ C {lab_pin.sym} 2280 0 0 0 {name=l5g sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2320 -30 0 1 {name=l5s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2320 0 0 1 {name=l5b sig_type=std_logic lab=vdd}
 T {PMOS load: L 4 sets the gain (VA near 40 V), Vdsat below 0.2 V for the upper window} 2340 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 260 0 0 {name=M7 l=0.5u w=\{50u*k\} ng=\{10*k\} m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 260 0 0 {name=M7 l=0.5u w=\{80u*k\} ng=\{16*k\} m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 230 0 1 {name=l6d sig_type=std_logic lab=tail}
 C {lab_pin.sym} 180 260 0 0 {name=l6g sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 220 290 0 1 {name=l6s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 260 0 1 {name=l6b sig_type=std_logic lab=vss}
-T {tail half on vbn: 125 uA per k, Vdsat near 0.1 V for the lower window} 240 300 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 260 0 0 {name=M8 l=0.5u w=\{50u*k\} ng=\{10*k\} m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail half on vbn: wide, sits at the edge of saturation so input and cascode keep the headroom} 240 300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 260 0 0 {name=M8 l=0.5u w=\{80u*k\} ng=\{16*k\} m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 230 0 1 {name=l7d sig_type=std_logic lab=tail}
 C {lab_pin.sym} 600 260 0 0 {name=l7g sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 640 290 0 1 {name=l7s sig_type=std_logic lab=vss}
@@ -121,11 +123,11 @@ C {sg13g2_pr/cap_cmim.sym} 2300 520 0 0 {name=C2 model=cap_cmim w=\{3.6u*sqrt(k)
 C {lab_pin.sym} 2300 490 0 1 {name=l17a sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2300 550 0 1 {name=l17b sig_type=std_logic lab=cmfb}
 T {CMFB sense cap, one cell scaled with k (about 19 fF per k)} 2340 560 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 200 780 0 0 {name=C3 model=cap_cmim w=\{2.6u*sqrt(k)\} l=\{2.6u*sqrt(k)\} m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 780 0 0 {name=C3 model=cap_cmim w=\{3.6u*sqrt(k)\} l=\{3.6u*sqrt(k)\} m=1 spiceprefix=X}
 C {lab_pin.sym} 200 750 0 1 {name=l18a sig_type=std_logic lab=sp}
 C {lab_pin.sym} 200 810 0 1 {name=l18b sig_type=std_logic lab=bp}
-T {CMFB refresh cap, half of the sense cap} 240 820 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 620 780 0 0 {name=C4 model=cap_cmim w=\{2.6u*sqrt(k)\} l=\{2.6u*sqrt(k)\} m=1 spiceprefix=X}
+T {CMFB refresh cap equal to the sense cap: the set point comes back within a few periods} 240 820 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 620 780 0 0 {name=C4 model=cap_cmim w=\{3.6u*sqrt(k)\} l=\{3.6u*sqrt(k)\} m=1 spiceprefix=X}
 C {lab_pin.sym} 620 750 0 1 {name=l19a sig_type=std_logic lab=sn}
 C {lab_pin.sym} 620 810 0 1 {name=l19b sig_type=std_logic lab=bn}
-T {CMFB refresh cap, half of the sense cap} 660 820 0 0 0.15 0.15 {}
+T {CMFB refresh cap equal to the sense cap: the set point comes back within a few periods} 660 820 0 0 0.15 0.15 {}

@@ -4,7 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {zp_ota_acc  accumulator opamp, 1.8 mA, SC common-mode feedback} -200 -260 0 0 0.4 0.4 {}
+T {============================================================} -200 -300 0 0 0.3 0.3 {}
+T {zp_ota_acc.sch  accumulator opamp with SC common-mode feedback} -200 -280 0 0 0.3 0.3 {}
+T {============================================================} -200 -260 0 0 0.3 0.3 {}
 C {iopin.sym} -200 -200 0 0 {name=p0 lab=vdd}
 C {iopin.sym} -200 -180 0 0 {name=p1 lab=vss}
 C {ipin.sym} -200 -160 0 0 {name=p2 lab=inp}
@@ -17,49 +19,49 @@ C {ipin.sym} -200 -40 0 0 {name=p8 lab=vbc}
 C {ipin.sym} -200 -20 0 0 {name=p9 lab=vbp}
 C {ipin.sym} -200 0 0 0 {name=p10 lab=ph1}
 C {ipin.sym} -200 20 0 0 {name=p11 lab=ph2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M1 l=0.4u w=430.0u ng=86 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M1 l=0.13u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l0d sig_type=std_logic lab=x1}
 C {lab_pin.sym} 180 0 0 0 {name=l0g sig_type=std_logic lab=inp}
 C {lab_pin.sym} 220 30 0 1 {name=l0s sig_type=std_logic lab=tail}
 C {lab_pin.sym} 220 0 0 1 {name=l0b sig_type=std_logic lab=vss}
-T {input pair: the zp_ota unit times 7.2 (1.8 mA), gm near 13 mS} 240 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 0 0 0 {name=M2 l=0.4u w=430.0u ng=86 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input pair: wider than 8.25 zp_ota units for gm in the 7 ns slot, about 70 fF at the gate against 0.3 pF of C_e} 240 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 0 0 0 {name=M2 l=0.13u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 -30 0 1 {name=l1d sig_type=std_logic lab=x2}
 C {lab_pin.sym} 600 0 0 0 {name=l1g sig_type=std_logic lab=inn}
 C {lab_pin.sym} 640 30 0 1 {name=l1s sig_type=std_logic lab=tail}
 C {lab_pin.sym} 640 0 0 1 {name=l1b sig_type=std_logic lab=vss}
-T {input pair: the zp_ota unit times 7.2 (1.8 mA), gm near 13 mS} 660 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M3 l=0.5u w=575.0u ng=115 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input pair: wider than 8.25 zp_ota units for gm in the 7 ns slot, about 70 fF at the gate against 0.3 pF of C_e} 660 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M3 l=1u w=330u ng=66 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 1 {name=l2d sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1020 0 0 0 {name=l2g sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 1060 30 0 1 {name=l2s sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1060 0 0 1 {name=l2b sig_type=std_logic lab=vss}
-T {cascode: the zp_ota unit times 7.2, same density so vbc fits} 1080 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 0 0 0 {name=M4 l=0.5u w=575.0u ng=115 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode: the zp_ota unit times 8.25, same density so vbc fits} 1080 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 0 0 0 {name=M4 l=1u w=330u ng=66 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 -30 0 1 {name=l3d sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1440 0 0 0 {name=l3g sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 1480 30 0 1 {name=l3s sig_type=std_logic lab=x2}
 C {lab_pin.sym} 1480 0 0 1 {name=l3b sig_type=std_logic lab=vss}
-T {cascode: the zp_ota unit times 7.2, same density so vbc fits} 1500 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1880 0 0 0 {name=M5 l=4u w=1440.0u ng=144 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cascode: the zp_ota unit times 8.25, same density so vbc fits} 1500 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 0 0 0 {name=M5 l=4u w=1650.0u ng=165 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1900 30 0 1 {name=l4d sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1860 0 0 0 {name=l4g sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1900 -30 0 1 {name=l4s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1900 0 0 1 {name=l4b sig_type=std_logic lab=vdd}
-T {PMOS load: the zp_ota unit times 7.2, same density so vbp fits} 1920 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 0 0 0 {name=M6 l=4u w=1440.0u ng=144 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS load: the zp_ota unit times 8.25, same density so vbp fits} 1920 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 0 0 0 {name=M6 l=4u w=1650.0u ng=165 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 30 0 1 {name=l5d sig_type=std_logic lab=outp}
 C {lab_pin.sym} 2280 0 0 0 {name=l5g sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2320 -30 0 1 {name=l5s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2320 0 0 1 {name=l5b sig_type=std_logic lab=vdd}
-T {PMOS load: the zp_ota unit times 7.2, same density so vbp fits} 2340 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 260 0 0 {name=M7 l=0.5u w=360.0u ng=72 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {PMOS load: the zp_ota unit times 8.25, same density so vbp fits} 2340 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 260 0 0 {name=M7 l=0.5u w=660.0u ng=132 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 230 0 1 {name=l6d sig_type=std_logic lab=tail}
 C {lab_pin.sym} 180 260 0 0 {name=l6g sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 220 290 0 1 {name=l6s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 260 0 1 {name=l6b sig_type=std_logic lab=vss}
 T {tail half on vbn: 0.9 mA, same density as zp_ota} 240 300 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 260 0 0 {name=M8 l=0.5u w=360.0u ng=72 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 260 0 0 {name=M8 l=0.5u w=660.0u ng=132 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 230 0 1 {name=l7d sig_type=std_logic lab=tail}
 C {lab_pin.sym} 600 260 0 0 {name=l7g sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 640 290 0 1 {name=l7s sig_type=std_logic lab=vss}
@@ -113,19 +115,19 @@ C {lab_pin.sym} 1440 520 0 0 {name=l15g sig_type=std_logic lab=ph2}
 C {lab_pin.sym} 1480 550 0 1 {name=l15s sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 1480 520 0 1 {name=l15b sig_type=std_logic lab=vss}
 T {CMFB switch, boosted gate} 1500 560 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1880 520 0 0 {name=C1 model=cap_cmim w=9.66u l=9.66u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1880 520 0 0 {name=C1 model=cap_cmim w=10.34u l=10.34u m=1 spiceprefix=X}
 C {lab_pin.sym} 1880 490 0 1 {name=l16a sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1880 550 0 1 {name=l16b sig_type=std_logic lab=cmfb}
-T {CMFB sense cap, the zp_ota cell scaled to 7.2 units} 1920 560 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2300 520 0 0 {name=C2 model=cap_cmim w=9.66u l=9.66u m=1 spiceprefix=X}
+T {CMFB sense cap, the zp_ota cell scaled to 8.25 units} 1920 560 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2300 520 0 0 {name=C2 model=cap_cmim w=10.34u l=10.34u m=1 spiceprefix=X}
 C {lab_pin.sym} 2300 490 0 1 {name=l17a sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2300 550 0 1 {name=l17b sig_type=std_logic lab=cmfb}
-T {CMFB sense cap, the zp_ota cell scaled to 7.2 units} 2340 560 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 200 780 0 0 {name=C3 model=cap_cmim w=6.98u l=6.98u m=1 spiceprefix=X}
+T {CMFB sense cap, the zp_ota cell scaled to 8.25 units} 2340 560 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 200 780 0 0 {name=C3 model=cap_cmim w=10.34u l=10.34u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 750 0 1 {name=l18a sig_type=std_logic lab=sp}
 C {lab_pin.sym} 200 810 0 1 {name=l18b sig_type=std_logic lab=bp}
-T {CMFB refresh cap, half of the sense cap} 240 820 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 620 780 0 0 {name=C4 model=cap_cmim w=6.98u l=6.98u m=1 spiceprefix=X}
+T {CMFB refresh cap equal to the sense cap: the set point comes back within a few periods} 240 820 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 620 780 0 0 {name=C4 model=cap_cmim w=10.34u l=10.34u m=1 spiceprefix=X}
 C {lab_pin.sym} 620 750 0 1 {name=l19a sig_type=std_logic lab=sn}
 C {lab_pin.sym} 620 810 0 1 {name=l19b sig_type=std_logic lab=bn}
-T {CMFB refresh cap, half of the sense cap} 660 820 0 0 0.15 0.15 {}
+T {CMFB refresh cap equal to the sense cap: the set point comes back within a few periods} 660 820 0 0 0.15 0.15 {}

@@ -8,6 +8,9 @@ V {}
 S {}
 E {}
 P 4 5 -100 -20 100 -20 100 620 -100 620 -100 -20 {}
+T {# ==================================================} -100 -110 0 0 0.15 0.15 {layer=8}
+T {#  zp_sumdelay.sym  --  summer and delay with same-sample correction} -100 -95 0 0 0.15 0.15 {layer=8}
+T {# ==================================================} -100 -80 0 0 0.15 0.15 {layer=8}
 B 5 -122.5 -2.5 -117.5 2.5 {name=vdd dir=inout}
 L 4 -120 0 -100 0 {}
 T {vdd} -95 -5 0 0 0.15 0.15 {}
