@@ -30,8 +30,8 @@ setup: .venv/done
 # ------------------------------------------------------------------------------
 netlists: $(NETLISTS)
 
-build/netlists/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch) tools/netlist.py | .venv/done
-	$(PYTHON) tools/netlist.py build/netlists $*
+build/netlists/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch) tools/netlist.py
+	python3 tools/netlist.py build/netlists $*
 
 # ------------------------------------------------------------------------------
 # Simulation and tests
@@ -43,7 +43,7 @@ bench: netlists setup
 # the whole core at typical, with its output spectrum
 main: netlists setup
 	signoff sim $(CONFIG) sfdr --corner tt
-	$(PYTHON) tools/plot_spectrum.py build/signoff/zanli_polyphase doc/spectrum_tt.png
+	$(PYTHON) tools/plot_spectrum.py build/signoff/zanli_polyphase.sim.sfdr/spec/sfdr/tt doc/spectrum_tt.png
 
 test: netlists setup
 	$(PYTHON) -m pytest -q

@@ -29,7 +29,7 @@ CF_SUM = 10
 CS_ADB = 10
 CE_ACC = 8
 CE_SUM = 4
-CE_ADB = 4
+CE_ADB = 6
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 XSCHEM = ROOT / "xschem"

@@ -60,7 +60,7 @@ C {lab_pin.sym} 220 230 0 1 {name=l6d sig_type=std_logic lab=tail}
 C {lab_pin.sym} 180 260 0 0 {name=l6g sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 220 290 0 1 {name=l6s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 260 0 1 {name=l6b sig_type=std_logic lab=vss}
-T {tail half on vbn: 0.9 mA, same density as zp_ota} 240 300 0 0 0.15 0.15 {}
+T {tail half on vbn: 8.25 zp_ota units, about 1.0 mA, same density so vbn fits} 240 300 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 260 0 0 {name=M8 l=0.5u w=660.0u ng=132 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 230 0 1 {name=l7d sig_type=std_logic lab=tail}
 C {lab_pin.sym} 600 260 0 0 {name=l7g sig_type=std_logic lab=cmfb}

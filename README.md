@@ -1,0 +1,62 @@
+# zanli-polyphase
+
+zanli-polyphase is a hard macro on IHP SG13G2 that raises the sample rate of a DDFS DAC from
+20 to 60 MS/s ahead of a simple on-chip post filter. It is a fully differential switched-capacitor
+4th-order elliptic interpolator. The recursive part is direct form II at the input rate, three
+polyphase branches share its chain of four active delay stages, and one time-shared accumulator
+runs at the output rate. Predictive correlated double sampling (P-CDS) corrects the gain and offset
+of every stage, so each stage uses one low-gain telescopic opamp. Its headline is image attenuation.
+The architecture follows "A 120 MHz SC 4th-order elliptic interpolation filter with accurate gain
+and offset compensation for direct digital frequency synthesizer" (U, Neves, Martins and Franca).
+
+```
+ inp/inn --+--> [zp_sumdelay] --t1--> [zp_adb] --t2--> [zp_adb] --t3--> [zp_adb] --t4
+           |          ^  a1..a4, two capacitor sets  <------- t1..t4 ---------------+
+           +---- x, t1..t4 ---> [zp_acc: b' array, three branches, hold] ---> outp/outn
+ clk ----> [zp_clkgen] --> 28 phase lines --> [zp_boost] x 29 --> switch gates;  dac_clk
+ pd -----> [zp_bias] --> vbn vbc vbp, Vocm, replica Vicm, bias_ok --> zp_clkgen reset
+```
+
+## 1. Results
+
+The table gives the state of every row of the specification. Each figure names the run that made
+it and whether it comes from the schematic (transistors) or the model. Rows not met stand in
+signoff/pending with their reason.
+
+RESULTS_TABLE
+
+## 2. Use
+
+Only `SIGNOFF PASS` from the sign-off command `signoff` is a sign-off. The command is a required
+tool of this project and is not part of it; `signoff help` describes it.
+
+Two commands do all the set-up on a fresh machine (Python packages go into .venv):
+
+| command | what it does |
+|---|---|
+| `make main` | netlists the schematics, runs the whole core at typical (bench sfdr) and prints its figures, then writes doc/spectrum_tt.png |
+| `make test` | netlists the schematics and passes the unit tests |
+
+Other targets: `make bench BENCH=settle CORNER=ss_cold` runs one bench at one corner, and
+`make signoff` runs the whole sign-off configuration. CI (.ci/run) runs the tests and then
+`signoff run` on every configuration in signoff/.
+
+## 3. Contents
+
+| path | contents |
+|---|---|
+| xschem/ | one schematic per leaf cell, with a reason beside each device size |
+| spice/ | zp_core.spice (the core) and zanli_polyphase.spice (the top) |
+| benches/ | ngspice testbenches of the sign-off rows and their Python post-processing |
+| benches/blocks/ | block benches used while designing |
+| measure/ | measurements used by the benches (spectrum, settling, wake-up, phase margin) |
+| model/ | coefficient design and quantisation (model/coeffs.py) |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | datasheet, design review record, failures, timing diagram, plots |
+| tools/ | netlisting and plotting scripts |
+| tests/ | unit tests |
+
+## 4. Documents
+
+doc/datasheet.md describes the macro, its ports, clocking and blocks. doc/design_review.rst keeps
+the review findings with their covering runs, and doc/failures.md the design failures met.
