@@ -33,6 +33,13 @@ netlists: $(NETLISTS)
 build/netlists/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch) tools/netlist.py
 	python3 tools/netlist.py build/netlists $*
 
+# generated bench and figure
+benches/stability.sp: tools/gen_stability.py $(NETLISTS)
+	python3 tools/gen_stability.py
+
+doc/timing.png: tools/plot_timing.py | .venv/done
+	$(PYTHON) tools/plot_timing.py doc/timing.png
+
 # ------------------------------------------------------------------------------
 # Simulation and tests
 # ------------------------------------------------------------------------------

@@ -101,35 +101,9 @@ Lcmacc cmacc xacc.x1.cmfb 1k
 .save v(outp) v(outn)
 
 .control
-tran 0.01n 300n
-let dout = v(outp)-v(outn)
-linearize dout
-if length(dout) < floor(299n/0.01n)
-  echo "settle: transient ended early"
-  quit 1
-end
-let slot = 50n/6
-let start = 200n + slot
-let before = dout[floor((start - 0.2n)/0.01n + 0.5)]
-let final = dout[floor((250n + 2*slot - 0.2n)/0.01n + 0.5)]
-let tolerance = 1e-3*abs(final - before)
-let first = floor(start/0.01n + 0.5)
-let last = floor((start + slot - 0.2n)/0.01n + 0.5)
-let outside = first
-let k = first
-while k <= last
-  if abs(dout[k] - final) > tolerance
-    let outside = k
-  end
-  let k = k + 1
-end
-if abs(final - before) < 0.4
-  echo "settle: step of", $&before, "to", $&final, "is not the 0.5 V step"
-  quit 1
-end
-let settle_ns = (outside + 1 - first)*0.01
-let step_v = final - before
-print step_v
-print settle_ns
+set wr_singlescale
+set wr_vecnames
+tran 0.05n 300n
+wrdata settle.txt v(outp) v(outn)
 .endc
 .end

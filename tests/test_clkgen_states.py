@@ -14,9 +14,9 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches" / "blocks"))
+sys.path.insert(0, str(ROOT / "tools"))
 
-from xschem_netlist import netlist_cells  # noqa: E402
+from netlist import netlist  # noqa: E402
 
 SUPPLY = 1.2
 TCLK = 8.3333e-9
@@ -94,7 +94,7 @@ def waveforms(tmp_path_factory):
         pytest.fail("xschem is not installed")
     pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     shutil.copy(pdk_root / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", work / ".spiceinit")
-    netlist_cells(["zp_clkgen"], work)
+    netlist("zp_clkgen", work)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk_root))
 
     # two single-threaded runs at a time

@@ -146,7 +146,7 @@ C {lab_pin.sym} 1440 780 0 0 {name=l21g sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1480 750 0 1 {name=l21s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1480 780 0 1 {name=l21b sig_type=std_logic lab=vdd}
 T {reference copy, 1:1} 1500 820 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 780 0 0 {name=MN4 l=0.4u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 780 0 0 {name=MN4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1900 750 0 1 {name=l22d sig_type=std_logic lab=vicm}
 C {lab_pin.sym} 1860 780 0 0 {name=l22g sig_type=std_logic lab=vicm}
 C {lab_pin.sym} 1900 810 0 1 {name=l22s sig_type=std_logic lab=ti}
@@ -170,13 +170,13 @@ C {lab_pin.sym} 600 1040 0 0 {name=l25g sig_type=std_logic lab=pg}
 C {lab_pin.sym} 640 1010 0 1 {name=l25s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 640 1040 0 1 {name=l25b sig_type=std_logic lab=vdd}
 T {reference copy, 1:1} 660 1080 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1040 0 0 {name=MN5 l=1.0u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1040 0 0 {name=MN5 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1010 0 1 {name=l26d sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 1020 1040 0 0 {name=l26g sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 1060 1070 0 1 {name=l26s sig_type=std_logic lab=tx}
 C {lab_pin.sym} 1060 1040 0 1 {name=l26b sig_type=std_logic lab=vss}
 T {cascode replica, one fifth of the zp_ota cascode at k=1} 1080 1080 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1460 1040 0 0 {name=R3 w=1e-6 l=19.23e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1460 1040 0 0 {name=R3 w=1e-6 l=36.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1460 1010 0 1 {name=l27a sig_type=std_logic lab=tx}
 C {lab_pin.sym} 1460 1070 0 1 {name=l27b sig_type=std_logic lab=ti}
 T {input device headroom, I*R follows its Vdsat} 1500 1080 0 0 0.15 0.15 {}
@@ -186,13 +186,13 @@ C {lab_pin.sym} 1860 1040 0 0 {name=l28g sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1900 1010 0 1 {name=l28s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1900 1040 0 1 {name=l28b sig_type=std_logic lab=vdd}
 T {load replica, 5% under one fifth of a zp_ota load: centres the output common mode on vocm} 1920 1080 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1040 0 0 {name=MN6 l=1.0u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1040 0 0 {name=MN6 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 1010 0 1 {name=l29d sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2280 1040 0 0 {name=l29g sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 2320 1070 0 1 {name=l29s sig_type=std_logic lab=yc}
 C {lab_pin.sym} 2320 1040 0 1 {name=l29b sig_type=std_logic lab=vss}
 T {cascode replica} 2340 1080 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1300 0 0 {name=MN7 l=0.4u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1300 0 0 {name=MN7 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1270 0 1 {name=l30d sig_type=std_logic lab=yc}
 C {lab_pin.sym} 180 1300 0 0 {name=l30g sig_type=std_logic lab=vicm}
 C {lab_pin.sym} 220 1330 0 1 {name=l30s sig_type=std_logic lab=yt}

@@ -187,22 +187,22 @@ C {lab_pin.sym} 780 800 0 0 {name=l114 lab=n5}
 C {lab_pin.sym} 820 830 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} 820 800 0 1 {name=l116 lab=vss}
 T {Cb bottom low} 860 780 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 800 1000 0 0 {name=CB0 model=cap_cmim w='sqrt(90*k)*1u' l='sqrt(90*k)*1u' m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 1000 0 0 {name=CB0 model=cap_cmim w='sqrt(80*k)*1u' l='sqrt(80*k)*1u' m=1 spiceprefix=X}
 C {lab_pin.sym} 800 970 0 0 {name=l117 lab=x}
 C {lab_pin.sym} 800 1030 0 0 {name=l118 lab=bot}
-T {Cb = 4 x 135 fF*k, about 4x (load + own), lifts out by 0.78 vicm} 840 980 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 800 1200 0 0 {name=CB1 model=cap_cmim w='sqrt(90*k)*1u' l='sqrt(90*k)*1u' m=1 spiceprefix=X}
+T {Cb = 4 x 120 fF*k, about 3.6x (load + own): lifts out by 0.8 vicm, below 0.5 V at vicm 0.62 V} 840 980 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 800 1200 0 0 {name=CB1 model=cap_cmim w='sqrt(80*k)*1u' l='sqrt(80*k)*1u' m=1 spiceprefix=X}
 C {lab_pin.sym} 800 1170 0 0 {name=l119 lab=x}
 C {lab_pin.sym} 800 1230 0 0 {name=l120 lab=bot}
-T {Cb = 4 x 135 fF*k, about 4x (load + own), lifts out by 0.78 vicm} 840 1180 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 800 1400 0 0 {name=CB2 model=cap_cmim w='sqrt(90*k)*1u' l='sqrt(90*k)*1u' m=1 spiceprefix=X}
+T {Cb = 4 x 120 fF*k, about 3.6x (load + own): lifts out by 0.8 vicm, below 0.5 V at vicm 0.62 V} 840 1180 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 800 1400 0 0 {name=CB2 model=cap_cmim w='sqrt(80*k)*1u' l='sqrt(80*k)*1u' m=1 spiceprefix=X}
 C {lab_pin.sym} 800 1370 0 0 {name=l121 lab=x}
 C {lab_pin.sym} 800 1430 0 0 {name=l122 lab=bot}
-T {Cb = 4 x 135 fF*k, about 4x (load + own), lifts out by 0.78 vicm} 840 1380 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 800 1600 0 0 {name=CB3 model=cap_cmim w='sqrt(90*k)*1u' l='sqrt(90*k)*1u' m=1 spiceprefix=X}
+T {Cb = 4 x 120 fF*k, about 3.6x (load + own): lifts out by 0.8 vicm, below 0.5 V at vicm 0.62 V} 840 1380 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 800 1600 0 0 {name=CB3 model=cap_cmim w='sqrt(80*k)*1u' l='sqrt(80*k)*1u' m=1 spiceprefix=X}
 C {lab_pin.sym} 800 1570 0 0 {name=l123 lab=x}
 C {lab_pin.sym} 800 1630 0 0 {name=l124 lab=bot}
-T {Cb = 4 x 135 fF*k, about 4x (load + own), lifts out by 0.78 vicm} 840 1580 0 0 0.18 0.18 {}
+T {Cb = 4 x 120 fF*k, about 3.6x (load + own): lifts out by 0.8 vicm, below 0.5 V at vicm 0.62 V} 840 1580 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 800 1800 0 0 {name=CS model=cap_cmim w='sqrt(12*k)*1u' l='sqrt(12*k)*1u' m=1 spiceprefix=X}
 C {lab_pin.sym} 800 1770 0 0 {name=l125 lab=y}
 C {lab_pin.sym} 800 1830 0 0 {name=l126 lab=n5}
@@ -263,49 +263,61 @@ C {lab_pin.sym} 1220 1200 0 1 {name=l162 lab=vss}
 T {cascode 3x MUD, u reaches vdd + 0.5 V} 1260 1180 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1400 0 0 {name=MUD l=0.13u w='max(0.3u,0.5u*k)' ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1370 0 1 {name=l163 lab=vss}
-C {lab_pin.sym} 1180 1400 0 0 {name=l164 lab=bwb}
+C {lab_pin.sym} 1180 1400 0 0 {name=l164 lab=n5}
 C {lab_pin.sym} 1220 1430 0 1 {name=l165 lab=um}
 C {lab_pin.sym} 1220 1400 0 1 {name=l166 lab=vss}
-T {u low outside the boost window} 1260 1380 0 0 0.18 0.18 {}
+T {u low while Cb bottom is low, so u falls with x} 1260 1380 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1600 0 0 {name=MUCB l=0.13u w='max(0.2u,0.2u*k)' ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1570 0 1 {name=l167 lab=um}
 C {lab_pin.sym} 1180 1600 0 0 {name=l168 lab=k1}
 C {lab_pin.sym} 1220 1630 0 1 {name=l169 lab=vdd}
 C {lab_pin.sym} 1220 1600 0 1 {name=l170 lab=vss}
 T {holds um near vdd - Vth in the window} 1260 1580 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1800 0 0 {name=MUV l=0.13u w='max(0.3u,1u*k)' ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1770 0 1 {name=l171 lab=u}
-C {lab_pin.sym} 1180 1800 0 0 {name=l172 lab=k1}
-C {lab_pin.sym} 1220 1830 0 1 {name=l173 lab=vdd}
-C {lab_pin.sym} 1220 1800 0 1 {name=l174 lab=vss}
-T {lifts u to vdd - Vth before the kick, blocks above vdd} 1260 1780 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2000 0 0 {name=MPC l=0.13u w='max(0.15u,6u*k)' ng='max(1,floor(3*k))' m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1970 0 1 {name=l175 lab=out}
-C {lab_pin.sym} 1180 2000 0 0 {name=l176 lab=vdd}
-C {lab_pin.sym} 1220 2030 0 1 {name=l177 lab=pdm}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1800 0 0 {name=MPB2 l=0.13u w='max(0.5u,0.5u*k)' ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1830 0 1 {name=l171 lab=b2}
+C {lab_pin.sym} 1180 1800 0 0 {name=l172 lab=n5}
+C {lab_pin.sym} 1220 1770 0 1 {name=l173 lab=vdd}
+C {lab_pin.sym} 1220 1800 0 1 {name=l174 lab=vdd}
+T {copy of the Cb bottom phase for MUV} 1260 1780 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2000 0 0 {name=MNB2 l=0.13u w='max(0.3u,0.25u*k)' ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1970 0 1 {name=l175 lab=b2}
+C {lab_pin.sym} 1180 2000 0 0 {name=l176 lab=n5}
+C {lab_pin.sym} 1220 2030 0 1 {name=l177 lab=vss}
 C {lab_pin.sym} 1220 2000 0 1 {name=l178 lab=vss}
-T {cascode 3x MPD: pdm stays up while out falls, so Vds < vdd} 1260 1980 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2200 0 0 {name=MPD l=0.13u w='max(0.15u,2u*k)' ng='max(1,floor(2*k))' m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 2170 0 1 {name=l179 lab=pdm}
-C {lab_pin.sym} 1180 2200 0 0 {name=l180 lab=inb}
-C {lab_pin.sym} 1220 2230 0 1 {name=l181 lab=vss}
+T {copy of the Cb bottom phase} 1260 1980 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2200 0 0 {name=MUV l=0.13u w='max(0.3u,1u*k)' ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2170 0 1 {name=l179 lab=u}
+C {lab_pin.sym} 1180 2200 0 0 {name=l180 lab=b2}
+C {lab_pin.sym} 1220 2230 0 1 {name=l181 lab=vdd}
 C {lab_pin.sym} 1220 2200 0 1 {name=l182 lab=vss}
-T {pull-down, fall of 100 fF*k in 0.15 ns} 1260 2180 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MPCB l=0.13u w='max(0.3u,0.3u*k)' ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 -30 0 1 {name=l183 lab=pdm}
-C {lab_pin.sym} 1580 0 0 0 {name=l184 lab=n2}
-C {lab_pin.sym} 1620 30 0 1 {name=l185 lab=vdd}
+T {lifts u to vdd - Vth with the kick, gate high until u falls} 1260 2180 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MPC l=0.13u w='max(0.15u,6u*k)' ng='max(1,floor(3*k))' m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 1 {name=l183 lab=out}
+C {lab_pin.sym} 1580 0 0 0 {name=l184 lab=vdd}
+C {lab_pin.sym} 1620 30 0 1 {name=l185 lab=pdm}
 C {lab_pin.sym} 1620 0 0 1 {name=l186 lab=vss}
-T {holds pdm near vdd - Vth while out is high} 1660 -20 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 200 0 0 {name=CWX model=cparasitic C='2f+1f*k' spiceprefix=X}
-C {lab_pin.sym} 1600 170 0 0 {name=l187 lab=x}
-C {lab_pin.sym} 1600 230 0 0 {name=l188 lab=vss}
-T {estimated top-plate wire} 1640 180 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 400 0 0 {name=CWB model=cparasitic C='2f+25f*k' spiceprefix=X}
-C {lab_pin.sym} 1600 370 0 0 {name=l189 lab=bot}
-C {lab_pin.sym} 1600 430 0 0 {name=l190 lab=vss}
-T {Cb bottom plate to substrate and wire, about 6%} 1640 380 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 600 0 0 {name=CWO model=cparasitic C='2f+1f*k' spiceprefix=X}
-C {lab_pin.sym} 1600 570 0 0 {name=l191 lab=out}
-C {lab_pin.sym} 1600 630 0 0 {name=l192 lab=vss}
-T {estimated wire inside the cell} 1640 580 0 0 0.18 0.18 {}
+T {cascode 3x MPD: pdm stays up while out falls, so Vds < vdd} 1660 -20 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=MPD l=0.13u w='max(0.15u,2u*k)' ng='max(1,floor(2*k))' m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 170 0 1 {name=l187 lab=pdm}
+C {lab_pin.sym} 1580 200 0 0 {name=l188 lab=inb}
+C {lab_pin.sym} 1620 230 0 1 {name=l189 lab=vss}
+C {lab_pin.sym} 1620 200 0 1 {name=l190 lab=vss}
+T {pull-down, fall of 100 fF*k in 0.15 ns} 1660 180 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MPCB l=0.13u w='max(0.3u,0.3u*k)' ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 370 0 1 {name=l191 lab=pdm}
+C {lab_pin.sym} 1580 400 0 0 {name=l192 lab=n2}
+C {lab_pin.sym} 1620 430 0 1 {name=l193 lab=vdd}
+C {lab_pin.sym} 1620 400 0 1 {name=l194 lab=vss}
+T {holds pdm near vdd - Vth while out is high} 1660 380 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 600 0 0 {name=CWX model=cparasitic C='2f+1f*k' spiceprefix=X}
+C {lab_pin.sym} 1600 570 0 0 {name=l195 lab=x}
+C {lab_pin.sym} 1600 630 0 0 {name=l196 lab=vss}
+T {estimated top-plate wire} 1640 580 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 800 0 0 {name=CWB model=cparasitic C='2f+25f*k' spiceprefix=X}
+C {lab_pin.sym} 1600 770 0 0 {name=l197 lab=bot}
+C {lab_pin.sym} 1600 830 0 0 {name=l198 lab=vss}
+T {Cb bottom plate to substrate and wire, about 6%} 1640 780 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 1000 0 0 {name=CWO model=cparasitic C='2f+1f*k' spiceprefix=X}
+C {lab_pin.sym} 1600 970 0 0 {name=l199 lab=out}
+C {lab_pin.sym} 1600 1030 0 0 {name=l200 lab=vss}
+T {estimated wire inside the cell} 1640 980 0 0 0.18 0.18 {}

@@ -15,9 +15,10 @@ import numpy as np
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parents[1] / "tools"))
 
 from phases_check import CORNERS, crossings, read_raw  # noqa: E402
-from xschem_netlist import netlist_cells  # noqa: E402
+from netlist import netlist  # noqa: E402
 
 CASES = [("o0", 0.3, "30f"), ("o1", 1, "100f"), ("o2", 3, "300f"), ("o3", 10, "1p"), ("o4", 15, "1.5p")]
 
@@ -63,7 +64,7 @@ def main():
     (work / "corner.inc").write_text(
         f".lib cornerMOSlv.lib {mos}\n.lib cornerCAP.lib {cap}\n.temp {temp}\n"
         f".param supply={supply} vicm_level={vicm}\n")
-    netlist_cells(["zp_boost"], work)
+    netlist("zp_boost", work)
     raw = work / "boost_k.raw"
     if raw.exists():
         raw.unlink()

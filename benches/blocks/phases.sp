@@ -91,9 +91,9 @@ save clk i(vddc) i(vddb) i(vicm) dac_clk
 + bp1 bp2 bte bto bp1a bp2a be1 bo1 be2 bo2 be2a bo2a bs1 bs1a bk0 bk1 bk2 bk3
 + bk4e bk4o bk5e bk5o bd0 bd1 bd2e bd2o bkp bkc
 + p1 te kp
-+ xb_p1.n1 xb_p1.n2 xb_p1.inb xb_p1.d1 xb_p1.d2 xb_p1.d3 xb_p1.d4 xb_p1.g xb_p1.gm xb_p1.bwb xb_p1.bwm xb_p1.k1 xb_p1.n5 xb_p1.bot xb_p1.x xb_p1.y xb_p1.u xb_p1.nup xb_p1.wl xb_p1.um xb_p1.pdm
-+ xb_te.n1 xb_te.n2 xb_te.inb xb_te.d1 xb_te.d2 xb_te.d3 xb_te.d4 xb_te.g xb_te.gm xb_te.bwb xb_te.bwm xb_te.k1 xb_te.n5 xb_te.bot xb_te.x xb_te.y xb_te.u xb_te.nup xb_te.wl xb_te.um xb_te.pdm
-+ xb_kp.n1 xb_kp.n2 xb_kp.inb xb_kp.d1 xb_kp.d2 xb_kp.d3 xb_kp.d4 xb_kp.g xb_kp.gm xb_kp.bwb xb_kp.bwm xb_kp.k1 xb_kp.n5 xb_kp.bot xb_kp.x xb_kp.y xb_kp.u xb_kp.nup xb_kp.wl xb_kp.um xb_kp.pdm
++ xb_p1.n1 xb_p1.n2 xb_p1.inb xb_p1.d1 xb_p1.d2 xb_p1.d3 xb_p1.d4 xb_p1.g xb_p1.gm xb_p1.bwb xb_p1.bwm xb_p1.k1 xb_p1.b2 xb_p1.n5 xb_p1.bot xb_p1.x xb_p1.y xb_p1.u xb_p1.nup xb_p1.wl xb_p1.um xb_p1.pdm
++ xb_te.n1 xb_te.n2 xb_te.inb xb_te.d1 xb_te.d2 xb_te.d3 xb_te.d4 xb_te.g xb_te.gm xb_te.bwb xb_te.bwm xb_te.k1 xb_te.b2 xb_te.n5 xb_te.bot xb_te.x xb_te.y xb_te.u xb_te.nup xb_te.wl xb_te.um xb_te.pdm
++ xb_kp.n1 xb_kp.n2 xb_kp.inb xb_kp.d1 xb_kp.d2 xb_kp.d3 xb_kp.d4 xb_kp.g xb_kp.gm xb_kp.bwb xb_kp.bwm xb_kp.k1 xb_kp.b2 xb_kp.n5 xb_kp.bot xb_kp.x xb_kp.y xb_kp.u xb_kp.nup xb_kp.wl xb_kp.um xb_kp.pdm
 tran 50p 190n
 write phases.raw
 quit

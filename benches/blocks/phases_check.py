@@ -15,8 +15,9 @@ import numpy as np
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parents[1] / "tools"))
 
-from xschem_netlist import netlist_cells  # noqa: E402
+from netlist import netlist  # noqa: E402
 
 CORNERS = {
     #  name          mos      cap       temp  supply  vicm
@@ -176,7 +177,8 @@ def run(corner, work, keep):
     (work / "corner.inc").write_text(
         f".lib cornerMOSlv.lib {mos}\n.lib cornerCAP.lib {cap}\n.temp {temp}\n"
         f".param supply={supply} vicm_level={vicm} tclk={TCLK:.5g}\n")
-    netlist_cells(["zp_clkgen", "zp_boost"], work)
+    for cell in ("zp_clkgen", "zp_boost"):
+        netlist(cell, work)
     raw = work / "phases.raw"
     if raw.exists():
         raw.unlink()
@@ -210,8 +212,8 @@ def analyse(work, corner):
         for name in names:
             if name.startswith(f"v({booster}."):
                 nodes[name[2:-1]] = column[name]
-    netlist = (Path(work) / "zp_boost.spice").read_text()
-    stress = max(device_stress(netlist, nodes, booster) + (booster,) for booster in STRESS_BOOSTERS)
+    boost_text = (Path(work) / "zp_boost.spice").read_text()
+    stress = max(device_stress(boost_text, nodes, booster) + (booster,) for booster in STRESS_BOOSTERS)
 
     window = (time >= start) & (time < start + 12 * TCLK)
     span = time[window]

@@ -23,7 +23,33 @@ The table gives the state of every row of the specification. Each figure names t
 it and whether it comes from the schematic (transistors) or the model. Rows not met stand in
 signoff/pending with their reason.
 
-RESULTS_TABLE
+| row | limit | state | figure and run |
+|---|---|---|---|
+| sfdr, every corner | >= 48 dBc | pending | no whole-core figure: the run does not finish in 60 minutes with the first clock system (schematic) |
+| sfdr_typical | >= 52 dBc at tt | pending | as sfdr |
+| passband_gain | +/- 0.2 dB | pending | as sfdr |
+| acc_settling | <= 7 ns, 40 samples at ss_cold | pending | 1.7 to 4.0% of the step left at the end of the 8.3 ns slot (settle, ss_cold, samples 1 to 3, schematic) |
+| offset | < 6 mV, 3 sigma | pending | bench and model not built |
+| wakeup | <= 2 us | pending | whole-core wake-up run does not finish in 30 minutes (schematic) |
+| idd_running | <= 9 mA at tt | pending | as wakeup; block budgets add to about 7.6 mA |
+| idd_powered_down | <= 2 uA at tt | pending | as wakeup; zp_bias alone leaks 0.70 uA at ff_hot (bias_tran.sp, schematic) |
+| pm_summer, pm_delay, pm_accumulator, pm_common_mode | >= 50 deg | pending | the bench's operating point does not converge with the present bias (stability, tt, schematic) |
+| bias_startup | <= 0.5% | pending | the run with the first zp_clkgen does not finish in 30 minutes (schematic) |
+| model_agreement | <= 2 dB | pending | model not built |
+| image_band (stretch) | >= 60 dB | pending | model not built; the quantised coefficients alone give 66.15 dB (model/coeffs.py) |
+| sfdr_yield (stretch) | >= 95% | pending | model not built |
+| seq_bench, seq_setup_slack, seq_hold_slack, seq_route_drc | see the specification | pending | zp_seq not built |
+| boost_stress, boost_stress_high_supply (project rows) | margin >= 0 V | pending | as wakeup |
+
+Block figures from the design runs (schematic, tt unless named) are listed below.
+
+| figure | value | run |
+|---|---|---|
+| zp_ota A0, k = 8 | 40.3 dB (tt), 39.7 dB (ss_cold), 27.6 dB (ff_hot) | benches/blocks/ota_ac.sp |
+| zp_ota input capacitance, k = 8 | about 45 fF per side | operating point of the opamp alone |
+| delay-stage gain error after P-CDS | -1.17e-3 (summer), +1.25e-3, -1.53e-3, +1.48e-3 | benches/blocks/delay_line.sp |
+| accumulator branch gains | -1e-4, +6.6e-3, +6.6e-3 | benches/blocks/acc_gain.sp |
+| capacitors | 496 units per side | model/coeffs.py |
 
 ## 2. Use
 
