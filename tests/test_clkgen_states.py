@@ -39,11 +39,9 @@ def _deck(work, state):
     inst = "xgen"
     outs = " ".join(["dac"] + [f"line{i}" for i in range(28)])
     ics = []
-    for flop in ("xsync0", "xsync1"):
-        ics += _slave_ic(inst, flop, 1)
     for flop, bit in zip(("xq0", "xq1", "xq2"), bits):
         ics += _slave_ic(inst, flop, bit)
-    ics += _slave_ic(inst, "xf", 0)
+    ics += _slave_ic(inst, "xpf", 0)
     saves = [f"{inst}.q0", f"{inst}.q1", f"{inst}.q2"]
     lines = ["* ============================================================================",
              "* clkgen_state.sp  --  zp_clkgen from one preset counter state",
@@ -62,6 +60,8 @@ def _deck(work, state):
              "rbok boks bias_ok 250",
              f"{inst} vdd 0 clk pd bias_ok {outs} zp_clkgen",
              "cdac dac 0 50f",
+             "* booster inputs, about 12 fF each",
+             *[f"cl{i} line{i} 0 12f" for i in range(28)],
              ".ic " + " ".join(ics),
              ".control",
              "save " + " ".join(saves),
@@ -97,8 +97,8 @@ def waveforms(tmp_path_factory):
     netlist("zp_clkgen", work)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk_root))
 
-    # two single-threaded runs at a time
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # single-threaded runs, two at a time unless SPICE_JOBS says fewer
+    with ThreadPoolExecutor(max_workers=int(os.environ.get("SPICE_JOBS", "2"))) as pool:
         results = list(pool.map(lambda state: _simulate(work, state, env), range(8)))
     errors = [error for _, error in results if error]
     if errors:

@@ -50,6 +50,9 @@ Block figures from the design runs (schematic, tt unless named) are listed below
 | delay-stage gain error after P-CDS | -1.17e-3 (summer), +1.25e-3, -1.53e-3, +1.48e-3 | benches/blocks/delay_line.sp |
 | accumulator branch gains | -1e-4, +6.6e-3, +6.6e-3 | benches/blocks/acc_gain.sp |
 | capacitors | 496 units per side | model/coeffs.py |
+| clock lines: least non-overlap gap, least advance | 0.441 ns and 0.265 ns (tt), 0.572 and 0.303 ns (ss_cold), 0.403 and 0.267 ns (ff_hot) | benches/blocks/phases.sp, 250 to 400 ns |
+| boosted level above vdd, reference 0.5 V through 1 kohm | 0.22 to 0.38 V (tt); the reference sags to 0.34 V under 95 uA of booster load | benches/blocks/phases.sp |
+| transistors: zp_clkgen, zp_boost | 382, 15 per line | tools/gen_clock.py |
 
 ## 2. Use
 

@@ -58,11 +58,14 @@ The leaf cells are listed below with their budgets at typical.
 | zp_adb | mismatch-free P-CDS delay with two flip-around sets | 1.0 mA (t2), 0.5 mA (t3, t4) |
 | zp_acc | accumulator, b' array in three branches, P-CDS prediction, output hold | 1.8 mA |
 | zp_bias | beta multiplier, start-up, pd, Vocm, replica Vicm, bias_ok | 0.5 mA |
-| zp_clkgen | static CMOS divide-by-6, parity, line decoding and edge shaping | 0.4 mA |
-| zp_boost | bootstrapped drive of one line, cascoded pull-down | 0.9 mA for all lines |
+| zp_clkgen | static CMOS divide-by-6 and parity in four flip-flops, lines decoded from delayed copies of the state (382 transistors) | 0.4 mA |
+| zp_boost | bootstrapped drive of one line with a delayed kick and cascoded pull-down (15 transistors) | 0.9 mA for all lines |
 
-Every switch in a settling path is an NMOS whose gate line is boosted to about VDD + 0.45 V and never
-more than VDD + 0.5 V. No device may see more than VDD + 0.1 V between two terminals.
+Every switch in a settling path is an NMOS on a boosted line. zp_boost pre-drives its line to VDD
+and then lifts it with a bootstrap capacitor precharged from its reference, by about 0.8 times the
+reference; the line must never exceed VDD + 0.5 V, and no device may see more than VDD + 0.1 V
+between two terminals. The core ties the reference to vicm for now, which is neither stiff nor near
+the 0.45 V the level needs, so a buffered boost reference is still to be added.
 
 ## 5. Power-down and wake-up
 

@@ -44,5 +44,9 @@ schematic runs at tt unless a corner is named.
 | Boost level too low when charged from the bootstrap capacitor alone | the capacitor must supply the whole line charge, about 24 times the load | the line is pre-driven to vdd, and the capacitor supplies only the last 0.4 V |
 | Pass device saw 1.33 to 1.5 V drain-source at the kick or the fall | the node under it followed the bootstrap node too late or fell too early | the node is lifted to vdd - Vth one stage before the kick and falls with the capacitor's bottom plate |
 | Non-overlap gap of -0.15 ns and advance of 0.05 ns (phases.sp) | one 0.4 ns delay cell on the rise was too short against the booster's own 0.4 ns fall | longer rise delay; 0.56 ns gap and 0.31 ns advance at tt |
-| The first clock system took about an hour per microsecond of whole-core transient | 41 transistors per booster on 29 lines and one flip-flop per line in zp_clkgen, each a PSP model at every time step | open: a lean generator (four flip-flops, decoded lines) and a 15-transistor booster are being built |
+| The first clock system took about an hour per microsecond of whole-core transient | 41 transistors per booster on 29 lines and one flip-flop per line in zp_clkgen (about 2,600 transistors), each a PSP model at every time step | zp_clkgen rebuilt with four flip-flops and lines decoded from delayed state copies (382 transistors), zp_boost cut to 15 transistors (tools/gen_clock.py) |
+| Lines pulsed up to 1.02 V at the c5 to c0 edge in the lean generator | the parity flip-flop, more lightly loaded, switched about 60 ps before q0 | parity for the phi2 and branch-2 lines taken from a latch that changes in the clk-low half of c0 |
+| Lean booster pre-drive stalled at ss_cold (line at 0.55 to 0.65 V before the kick) | the pre-drive PMOS had its gate on the bootstrap node, at the reference, so only vdd - 0.5 V of drive, about its threshold | the pre-drive gate is its own node, tied to the kick node during pre-drive and lifted with the bootstrap node above vdd |
+| A line rose before another fell (lean booster) | the pre-drive opened as soon as the inverted input fell | a weak long-L pull-down delays the pre-drive by about 0.5 ns while the fall path stays fast; gap 0.44 ns, advance 0.27 ns at tt |
+| The boost fell to 0.22 V (tt) and 0.14 V (ss_cold) in the clock bench | the 28 boosters draw 95 to 132 uA from their reference, which sagged through 1 kohm | open: a buffered boost reference of its own |
 | Eight- and eleven-device boosters gave 0.24 and 0.10 V of boost | the pass device joined the bootstrap node to the line before the pre-drive had acted, and the kick came too early | a real delay between pre-drive and kick |
