@@ -17,7 +17,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parents[1] / "tools"))
 
-from phases_check import CORNERS, crossings, read_raw  # noqa: E402
+from phases_lines import CORNERS, crossings, read_raw  # noqa: E402
 from netlist import netlist  # noqa: E402
 
 CASES = [("o0", 0.3, "30f"), ("o1", 1, "100f"), ("o2", 3, "300f"), ("o3", 10, "1p"), ("o4", 15, "1.5p")]
