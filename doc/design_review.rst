@@ -73,13 +73,13 @@ name the run that made them; "open" means the covering run has not yet passed.
      - serious
      - 1.8 mA and the array restated.
      - acc_settling, 40 mismatch samples at ss_cold
-     - zp_ota_acc at 8.25 units (about 2.06 mA); 1.7 to 4.0% left at the end of the slot (settle, ss_cold); open.
+     - zp_ota_acc at 8.25 units (about 2.06 mA); 1.6 to 6.7% left at the end of the slot (settle, ss_cold, 40 samples); open.
    * - B3
      - CI was estimated at twice its 30-minute target.
      - serious
      - Short offset fixtures, shorter wakeup bench, faults on short benches, minutes = 60 on sfdr, one sfdr run timed first.
      - CI log, time per bench
-     - CI prints the time of each stage; the whole-core benches exceed their minutes with the first clock system; open.
+     - CI prints the time of each stage. Clean-clone run: unit tests 115 s, signoff 3,602 s, set by the sfdr runs hitting their 60 minutes at tt and ff_hot; open.
    * - L4
      - A fixed count released dl_rst before the bias had settled.
      - minor

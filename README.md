@@ -25,16 +25,16 @@ signoff/pending with their reason.
 
 | row | limit | state | figure and run |
 |---|---|---|---|
-| sfdr, every corner | >= 48 dBc | pending | no whole-core figure: the run does not finish in 60 minutes with the first clock system (schematic) |
+| sfdr, every corner | >= 48 dBc | pending | no whole-core figure: 5.45 us of the core does not finish in 60 minutes (a 0.165 us smoke run of the first core took 10 minutes, 400 ns of the present clock system alone 15 minutes) |
 | sfdr_typical | >= 52 dBc at tt | pending | as sfdr |
 | passband_gain | +/- 0.2 dB | pending | as sfdr |
-| acc_settling | <= 7 ns, 40 samples at ss_cold | pending | 1.7 to 4.0% of the step left at the end of the 8.3 ns slot (settle, ss_cold, samples 1 to 3, schematic) |
+| acc_settling | <= 7 ns, 40 samples at ss_cold | pending | 1.6 to 6.7% of the step left at the end of the 8.3 ns slot (settle, ss_cold, 40 samples, schematic) |
 | offset | < 6 mV, 3 sigma | pending | bench and model not built |
 | wakeup | <= 2 us | pending | whole-core wake-up run does not finish in 30 minutes (schematic) |
 | idd_running | <= 9 mA at tt | pending | as wakeup; block budgets add to about 7.6 mA |
 | idd_powered_down | <= 2 uA at tt | pending | as wakeup; zp_bias alone leaks 0.70 uA at ff_hot (bias_tran.sp, schematic) |
 | pm_summer, pm_delay, pm_accumulator, pm_common_mode | >= 50 deg | pending | the bench's operating point does not converge with the present bias (stability, tt, schematic) |
-| bias_startup | <= 0.5% | pending | the run with the first zp_clkgen does not finish in 30 minutes (schematic) |
+| bias_startup | <= 0.5% | pending | 16 us of zp_bias with zp_clkgen did not finish within 20 minutes (startup, tt, schematic) |
 | model_agreement | <= 2 dB | pending | model not built |
 | image_band (stretch) | >= 60 dB | pending | model not built; the quantised coefficients alone give 66.15 dB (model/coeffs.py) |
 | sfdr_yield (stretch) | >= 95% | pending | model not built |
