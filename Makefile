@@ -8,10 +8,10 @@ export PDK := ihp-sg13g2
 PYTHON   ?= .venv/bin/python
 CONFIG   := signoff/zanli_polyphase.toml
 CORNER   ?= tt
-CELLS    := zp_ota zp_ota_acc zp_bias zp_clkgen zp_boost zp_sumdelay zp_adb zp_acc
+CELLS    := zp_ota zp_ota_acc zp_bias zp_vboost zp_clkgen zp_boost zp_sumdelay zp_adb zp_acc
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all setup netlists sim bench test signoff main clean
+.PHONY: all setup netlists sim bench block test signoff main clean
 
 all: netlists
 
@@ -46,6 +46,10 @@ doc/timing.png: tools/plot_timing.py | .venv/done
 # one bench at one corner, e.g. make bench BENCH=sfdr CORNER=tt
 bench: netlists setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# one block bench at one corner, e.g. make block BENCH=delay_line CORNER=ss_cold
+block: netlists
+	python3 tools/run_block.py $(BENCH) $(CORNER)
 
 # the whole core at typical, with its output spectrum
 main: netlists setup

@@ -7,6 +7,7 @@
 .param vcm=0.6
 .param amplitude=0.15
 .param tone=2.1875meg
+.param SWSOA=1
 
 * ------------------------------------------------------------------------------
 * Supplies and control
@@ -18,14 +19,14 @@ vss    vss 0 0
 vclk   clk_src 0 pulse(0 {vdd} 2n 50p 50p 4.1167n 8.3333n)
 rclk   clk_src clk 50
 
-* pd falls at 50 ns; dl_rst is released 1.0 us later
+* pd falls at 50 ns; dl_rst is released 1.5 us later, after the slowest bias_ok
 vpd    pd_src 0 pwl(0 {vdd} 50n {vdd} 50.5n 0)
 rpd    pd_src pd 50
-vrst   rst_src 0 pwl(0 {vdd} 1.05u {vdd} 1.0505u 0)
+vrst   rst_src 0 pwl(0 {vdd} 1.55u {vdd} 1.5505u 0)
 rrst   rst_src dl_rst 50
 
 * ------------------------------------------------------------------------------
-* DAC: holds an ideal sine sampled on each rising edge of dac_clk
+* DAC: an ideal sine held from each rising edge of dac_clk, 0.5 ns edges
 * ------------------------------------------------------------------------------
 vsig   sig 0 sin(0 1 {tone} 0 0 20)
 rdly   dac_clk dac_dly 1k
@@ -50,16 +51,19 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 cdac   dac_clk 0 50f
 
-.tran 1n 5.45u
-.save v(inp) v(inn) v(outp) v(outn) v(dac_clk)
-.save v(xdut.t1p) v(xdut.t1n) v(xdut.t2p) v(xdut.t2n) v(xdut.t3p) v(xdut.t3n) v(xdut.t4p) v(xdut.t4n) v(xdut.vicm) v(xdut.vocm)
-.save v(xdut.p1) v(xdut.p2) v(xdut.p1a) v(xdut.p2a) v(xdut.e1) v(xdut.o1) v(xdut.e2) v(xdut.o2) v(xdut.e2a) v(xdut.o2a) v(xdut.te) v(xdut.to) v(xdut.s1) v(xdut.s1a) v(xdut.k0) v(xdut.k1) v(xdut.k2) v(xdut.k3) v(xdut.k4e) v(xdut.k4o) v(xdut.k5e) v(xdut.k5o) v(xdut.d0) v(xdut.d1) v(xdut.d2e) v(xdut.d2o) v(xdut.kp) v(xdut.kc) v(xdut.rst)
+* SOA probe: driven past the kit's 1.6 V for 1 ns, so a live check reports it
+vsoa   soa_gate 0 pwl(0 0 10n 0 10.1n 1.7 11n 1.7 11.1n 0)
+xsoaprobe 0 soa_gate 0 0 sg13_lv_nmos w=1u l=0.13u
+
+.param tstop=6.05u
+.tran 1n {tstop}
+.save v(inp) v(inn) v(outp) v(outn) v(dac_clk) v(xdut.kc) v(xdut.t1p) v(xdut.t1n)
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata sfdr.txt v(inp) v(inn) v(outp) v(outn) v(dac_clk) v(xdut.t1p) v(xdut.t1n)
-wrdata stress.txt v(inp) v(inn) v(outp) v(outn) v(xdut.t1p) v(xdut.t1n) v(xdut.t2p) v(xdut.t2n) v(xdut.t3p) v(xdut.t3n) v(xdut.t4p) v(xdut.t4n) v(xdut.vicm) v(xdut.vocm) v(xdut.p1) v(xdut.p2) v(xdut.p1a) v(xdut.p2a) v(xdut.e1) v(xdut.o1) v(xdut.e2) v(xdut.o2) v(xdut.e2a) v(xdut.o2a) v(xdut.te) v(xdut.to) v(xdut.s1) v(xdut.s1a) v(xdut.k0) v(xdut.k1) v(xdut.k2) v(xdut.k3) v(xdut.k4e) v(xdut.k4o) v(xdut.k5e) v(xdut.k5o) v(xdut.d0) v(xdut.d1) v(xdut.d2e) v(xdut.d2o) v(xdut.kp) v(xdut.kc) v(xdut.rst)
+rusage time traniter tranpoints
+wrdata sfdr.txt v(inp) v(inn) v(outp) v(outn) v(dac_clk) v(xdut.kc) v(xdut.t1p) v(xdut.t1n)
 .endc
 .end

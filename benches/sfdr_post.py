@@ -8,11 +8,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure import record, wrdata  # noqa: E402
+from measure import record, runlog, soa, wrdata  # noqa: E402
 from model import coeffs  # noqa: E402
 
 PD_FALL = 50e-9
-RECORD_DELAY = 2e-6
+RESET_RELEASE = 1.55e-6
+RUNNING_PERIODS = 24
+RUN_END = 6.05e-6
 
 
 def design_gain_db():
@@ -25,17 +27,22 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    # tone record
-    names = ["time", "v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(dac_clk)"]
+    # tone record, 24 periods after the stages leave reset
+    names = ["time", "v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(dac_clk)", "v(xdut.kc)"]
     columns = wrdata.read(folder / "sfdr.txt", names)
-    figures = record.tone_figures(columns, vdd / 2, PD_FALL + RECORD_DELAY, design_gain_db())
+    after = RESET_RELEASE + RUNNING_PERIODS * record.PERIOD
+    figures = record.tone_figures(columns, vdd / 2, after, design_gain_db())
+    start = record.period_starts(columns["time"], columns["v(dac_clk)"], vdd / 2, after)[0]
+    figures["record_start_us"] = start * 1e6
+    figures["periods_before_record"] = (start - RESET_RELEASE) / record.PERIOD
 
-    # boosted-switch stress
-    nodes = ["v(inp)", "v(inn)", "v(outp)", "v(outn)"] + [f"v(xdut.{node})" for node in record.SWITCHED_NODES]
-    lines = [f"v(xdut.{line})" for line in record.LINES]
-    table = wrdata.read(folder / "stress.txt", ["time", *nodes, *lines])
-    figures["stress_v"], figures["line_high_v"] = record.stress(table, nodes, lines)
-    figures["stress_margin_v"] = vdd + 0.1 - figures["stress_v"]
+    # cost and stress from the log
+    log = (folder / "run.log").read_text(errors="replace")
+    seconds, points, _ = runlog.cost(log)
+    periods = (RUN_END - PD_FALL) / record.PERIOD
+    figures["cpu_s_per_period"] = seconds / periods
+    figures["points_per_period"] = points / periods
+    figures["soa_reports"], _, figures["soa_worst_excess_v"] = soa.count(log, "xsoaprobe")
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure import record, settling, wrdata  # noqa: E402
+from measure import runlog, settling, soa, wrdata  # noqa: E402
 
 PD_FALL = 0.5e-6
 RUN_END = 3e-6
@@ -21,8 +21,7 @@ COMMON_MODE_TOLERANCE = 5e-3
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    columns = wrdata.read(folder / "wakeup.txt", ["time", "i(vdd)", "v(outp)", "v(outn)"])
+    columns = wrdata.read(folder / "wakeup.txt", ["time", "i(vdd)", "v(outp)", "v(outn)", "v(bias_ok)"])
     time = columns["time"]
     current = -columns["i(vdd)"]
     common_mode = (columns["v(outp)"] + columns["v(outn)"]) / 2
@@ -39,19 +38,18 @@ def main():
     settled = currents[-1]
     woken = settling.wake_time(ends, [currents, modes], [CURRENT_TOLERANCE * abs(settled), COMMON_MODE_TOLERANCE])
 
-    nodes = ["v(inp)", "v(inn)", "v(outp)", "v(outn)"] + [f"v(xdut.{node})" for node in record.SWITCHED_NODES]
-    lines = [f"v(xdut.{line})" for line in record.LINES]
-    table = wrdata.read(folder / "stress.txt", ["time", *nodes, *lines])
-    stress, highest = record.stress(table, nodes, lines)
+    log = (folder / "run.log").read_text(errors="replace")
+    seconds, _, _ = runlog.cost(log)
+    reports, _, excess = soa.count(log, "xsoaprobe")
 
     figures = {
         "wake_us": (woken - PD_FALL) * 1e6,
         "idd_run_ma": float(np.mean(running)) * 1e3,
         "idd_pd_ua": float(np.mean(powered_down)) * 1e6,
         "output_cm_v": float(modes[-1]),
-        "stress_v": stress,
-        "line_high_v": highest,
-        "stress_margin_v": vdd + 0.1 - stress,
+        "soa_reports": reports,
+        "soa_worst_excess_v": excess,
+        "cpu_s_per_period": seconds / ((RUN_END - PD_FALL) / PERIOD),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

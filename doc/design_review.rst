@@ -107,21 +107,25 @@ shortest run that shows it.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 30 30
+   :widths: 6 30 8 28 28
 
    * - Id
      - Case
+     - Severity
      - Disposition
      - Covering run or test
    * - R1
      - The post filter sees the uncorrected predict slots, so offset and gain error read only at the dump instant are hidden.
+     - serious
      - Held. kc connects the accumulator to the pins only in the correct slots, so the pins hold the last corrected value through each predict slot; the SFDR and gain analysis also reads the slot mean of the whole pin waveform and takes the worse record (measure/record.py, tests/test_record.py).
      - tests/test_record.py (a predict-slot error shows in the slot-mean record); the sfdr run is open.
    * - R2
      - With Vicm at 0.60 V (ss, -20 C) and a 1.32 V supply, a boosted line at VDD + Vicm puts 1.52 V across a switch.
+     - serious
      - Held. Project rows boost_stress (every corner) and boost_stress_high_supply (ss, -20 C, 1.32 V) judge the stress margin over power-down and wake-up. The level still follows vicm, so the fix (a booster reference of its own, at most VDD + 0.5 V) is still open.
      - wakeup bench, stress_margin_v; open (the run does not finish within its minutes).
    * - R3
      - Phase margin checked only in the heavily loaded phase; the summer and delay opamps run with a much lighter load in phi1.
+     - serious
      - Held. The stability bench runs every summer, delay and accumulator loop in its predict and correct states with that state's own load, and each row takes the least margin.
      - stability bench; the first-pass networks gave 49.8 deg for the delay block in predict (light load) against 100.6 deg in correct, which confirms the case; open.

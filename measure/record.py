@@ -5,9 +5,9 @@
 
 Input period timing comes from dac_clk, which rises at the start of c1. The
 input is read just before the summer's sampling closes at the end of c5. Each
-output sample is read two ways: 0.2 ns before its correct slot ends, and as the
-mean of the pin waveform over its whole 16.7 ns slot, so an output that is only
-right at the read instant still shows in the second record.
+output sample is read two ways: 0.2 ns before its correct slot's line kc falls,
+and as the mean of the pin waveform over its whole 16.7 ns slot, so an output
+that is only right at the read instant still shows in the second record.
 """
 
 import numpy as np
@@ -22,7 +22,7 @@ TONE_BIN = 7
 READ_EARLY = 0.2e-9
 INPUT_EARLY = 0.5e-9
 
-LINES = ("p1 p2 p1a p2a e1 o1 e2 o2 e2a o2a te to s1 s1a k0 k1 k2 k3 k4e k4o k5e k5o d0 d1 d2e d2o kp kc rst").split()
+LINES = ("p1a e1 o1 e2 o2 e2a o2a s0 s0a s1 s1a d0 d1 d2o d2e kp kpa kc").split()
 SWITCHED_NODES = ("t1p t1n t2p t2n t3p t3n t4p t4n vicm vocm").split()
 
 
@@ -30,6 +30,25 @@ def rising_edges(time, value, threshold):
     above = value > threshold
     index = np.flatnonzero(~above[:-1] & above[1:])
     return time[index] + (threshold - value[index]) * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
+
+
+def falling_edges(time, value, threshold):
+    return rising_edges(time, -np.asarray(value), -threshold)
+
+
+def correct_slot_ends(time, kc, starts):
+    """The fall of kc that ends each correct slot c1, c3, c5 after each period start."""
+    high = np.max(kc)
+    if high < 0.5:
+        raise MeasureError("kc never rises; the correct slots cannot be found")
+    falls = falling_edges(time, kc, high / 2)
+    ends = []
+    for start in starts:
+        inside = falls[(falls > start) & (falls <= start + PERIOD)]
+        if len(inside) != 3:
+            raise MeasureError(f"kc falls {len(inside)} times in the period from {start:.5g} s, not 3")
+        ends.append(inside)
+    return np.array(ends).ravel()
 
 
 def period_starts(time, dac_clk, threshold, after):
@@ -52,7 +71,8 @@ def tone_spectra(columns, threshold, after):
     output = columns["v(outp)"] - columns["v(outn)"]
     # input period n comes out in period n + 1, branch p in slot 2p + 1
     slots = (starts[1:, None] + 2 * SLOT * np.arange(3)).ravel()
-    point = analyse(sample_at(time, output, slots + SLOT - READ_EARLY), TONE_BIN)
+    ends = correct_slot_ends(time, columns["v(kc)"], starts[1:])
+    point = analyse(sample_at(time, output, ends - READ_EARLY), TONE_BIN)
     average = analyse(slot_averages(time, output, slots, 2 * SLOT), TONE_BIN)
     return point, average, analyse(inputs, TONE_BIN)
 

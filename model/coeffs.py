@@ -27,9 +27,11 @@ GRID = 0.005                # um
 CF_ACC = 30                 # per accumulator branch
 CF_SUM = 10
 CS_ADB = 10
-CE_ACC = 8
+CE_ACC = 12
 CE_SUM = 4
 CE_ADB = 6
+PREDICT = 0.5               # predict copy of a main capacitor
+UNIT_BUDGET = 650           # unit cells per side
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 XSCHEM = ROOT / "xschem"
@@ -187,6 +189,14 @@ def capacitor_set(bprime=None, a_taps=None):
     caps.append(Capacitor("zp_cap_sd_ce", CE_SUM, "zp_sumdelay", "C_e"))
     caps.append(Capacitor("zp_cap_adb_cs", CS_ADB, "zp_adb", "C_s"))
     caps.append(Capacitor("zp_cap_adb_ce", CE_ADB, "zp_adb", "C_e"))
+
+    # predict copies, whose error the correct slot divides by A beta
+    caps.append(Capacitor("zp_cap_sd_px", PREDICT * CF_SUM / 2, "zp_sumdelay", "P_x"))
+    for k in range(4):
+        caps.append(Capacitor(f"zp_cap_sd_pa{k + 1}", PREDICT * a_taps[k] * CF_SUM,
+                              "zp_sumdelay", f"P_a{k + 1}"))
+    caps.append(Capacitor("zp_cap_sd_pf", PREDICT * CF_SUM, "zp_sumdelay", "P_F"))
+    caps.append(Capacitor("zp_cap_adb_cp", PREDICT * CS_ADB, "zp_adb", "P_s"))
     return caps
 
 
@@ -202,7 +212,7 @@ def instances(cap):
         return 1
     if cap.name.startswith("zp_cap_sd_"):
         return 2
-    if cap.name == "zp_cap_adb_cs":
+    if cap.name in ("zp_cap_adb_cs", "zp_cap_adb_cp"):
         return 6
     if cap.name == "zp_cap_adb_ce":
         return 3
@@ -321,7 +331,7 @@ def main(argv=None):
               f"{cap.units:9.4f} {cap.cells:5d} {instances(cap):2d}")
     worst_tap = max(abs(cap.units - cap.target) for cap in caps
                     if cap.name.startswith("zp_cap_acc_b")) / CF_ACC
-    print(f"units_per_side      = {unit_count(caps)}")
+    print(f"units_per_side      = {unit_count(caps)}  (both banks of branch 2 and every copy; budget {UNIT_BUDGET})")
     print(f"tap_error_of_cf     = {worst_tap:.2e}")
     print(f"gain_db             = {drawn['gain_db']:.4f}")
     print(f"image_band_db       = {drawn['image_band_db']:.2f}")

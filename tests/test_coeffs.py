@@ -38,7 +38,16 @@ def test_quantised_set_meets_budgets():
     assert figures["image_band_db"] > 63
     for cap in caps:
         assert abs(cap.units - cap.target) < 4e-4 * coeffs.CF_ACC
-    assert coeffs.unit_count(caps) <= 500
+    assert coeffs.unit_count(caps) <= coeffs.UNIT_BUDGET
+
+
+def test_count_holds_both_banks_and_copies():
+    caps = {cap.name: cap for cap in coeffs.capacitor_set()}
+    assert coeffs.instances(caps["zp_cap_acc_b21"]) == 2
+    assert coeffs.instances(caps["zp_cap_adb_cp"]) == 6
+    assert caps["zp_cap_adb_cp"].units == pytest.approx(caps["zp_cap_adb_cs"].units / 2)
+    without = [cap for cap in caps.values() if not cap.role.startswith("P_")]
+    assert coeffs.unit_count(caps.values()) - coeffs.unit_count(without) == 2 * (3 + 3 + 3 + 2 + 1 + 5) + 6 * 5
 
 
 def test_fractional_cell_is_legal():

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from measure import margin, settling, spectrum, wrdata
+from measure import lines, margin, runlog, settling, soa, spectrum, wrdata
 from measure.wrdata import MeasureError
 
 
@@ -166,3 +166,153 @@ def test_wrdata_fails_on_bad_tables(tmp_path, text):
         wrdata.read(path, ["time", "v(outp)"])
     with pytest.raises(MeasureError):
         wrdata.read(tmp_path / "missing.txt", ["time"])
+
+
+# ------------------------------------------------------------------------------
+# Phase-line timing
+# ------------------------------------------------------------------------------
+def line(time, rises, falls, high):
+    value = np.zeros_like(time)
+    for rise, fall in zip(rises, falls):
+        value[(time >= rise) & (time < fall)] = high
+    return value
+
+
+def known_lines(gap_shift=0.0):
+    """Two clk periods: a falls normally at 0.7 ns, b falls early at 0.4 ns, c rises at 1.1 ns."""
+    period = lines.CLK_PERIOD
+    time = np.arange(0, 3 * period, 1e-12)
+    clk = line(time, [0, period, 2 * period], [period / 2, 1.5 * period, 2.5 * period], 1.2)
+    a = line(time, [-1.0], [period + 0.7e-9], 1.54)
+    b = line(time, [-1.0], [period + 0.4e-9], 1.54)
+    c = line(time, [period + 1.1e-9 + gap_shift], [2 * period + 0.7e-9], 1.2)
+    return time, clk, {"a": a, "b": b, "c": c}
+
+
+def test_gap_and_advance_of_known_lines():
+    time, clk, waves = known_lines()
+    gap, advance, _ = lines.cluster_timing(time, clk, waves, {"b"})
+    assert gap == pytest.approx(0.4e-9, abs=2e-12)
+    assert advance == pytest.approx(0.3e-9, abs=2e-12)
+
+
+def test_swapped_fall_order_gives_negative_advance():
+    time, clk, waves = known_lines()
+    gap, advance, _ = lines.cluster_timing(time, clk, waves, {"a"})
+    assert advance == pytest.approx(-0.3e-9, abs=2e-12)
+
+
+def test_late_fall_shrinks_the_gap():
+    time, clk, waves = known_lines(gap_shift=-0.5e-9)
+    gap, _, _ = lines.cluster_timing(time, clk, waves, {"b"})
+    assert gap == pytest.approx(-0.1e-9, abs=2e-12)
+
+
+def test_line_timing_rejects_bad_input():
+    time, clk, waves = known_lines()
+    with pytest.raises(MeasureError):
+        lines.cluster_timing(time, clk, waves, {"nope"})
+    waves["a"] = np.zeros_like(time)
+    with pytest.raises(MeasureError):
+        lines.cluster_timing(time, clk, waves, {"b"})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_margin_in_either_order(order):
+    names = ["predict", "correct"][::order]
+    values = [62.0, 48.5][::order]
+    loop, value = margin.least(dict(zip(names, values)))
+    assert (loop, value) == ("correct", 48.5)
+
+
+def test_least_margin_needs_every_loop():
+    with pytest.raises(MeasureError):
+        margin.least({})
+    with pytest.raises(MeasureError):
+        margin.least({"predict": 60.0, "correct": None})
+
+
+# ------------------------------------------------------------------------------
+# Safe operating area
+# ------------------------------------------------------------------------------
+PROBE_LINE = "OSDI(debug) n.xsoaprobe.nsg13_lv_nmos: PSP103VA: Vgs=1.70241 has exceeded Vgs_max=1.6\n"
+
+
+def test_soa_count_excludes_the_probe():
+    text = (PROBE_LINE * 3 + "Circuit: x\n"
+            + "OSDI(debug) n.xdut.xb1.xmp.nsg13_lv_pmos: PSP103VA: Vgb=1.607 has exceeded Vgb_max=1.6\n"
+            + "OSDI(debug) n.xdut.xb2.xmn.nsg13_lv_nmos: PSP103VA: Vds=-1.65 has exceeded Vds_max=1.6\n")
+    design, probed, worst = soa.count(text, "xsoaprobe")
+    assert (design, probed) == (2, 3)
+    assert worst == pytest.approx(0.05)
+
+
+def test_soa_count_without_probe_fails():
+    with pytest.raises(MeasureError):
+        soa.count("Circuit: x\nno reports\n", "xsoaprobe")
+    with pytest.raises(MeasureError):
+        soa.count(PROBE_LINE.replace("xsoaprobe", "xother"), "xsoaprobe")
+
+
+def injection_runs(frequency, gm=1e-3, beta=0.3, loads=(50e3, 1e-12, 20e3, 0.5e-12)):
+    """Node voltage and source current of both injections into a one-stage loop, solved exactly."""
+    driving_r, driving_c, loaded_r, loaded_c = loads
+    runs = []
+    for source in ((1, 0), (0, 1)):
+        values = []
+        for f in frequency:
+            s = 2j * np.pi * f
+            matrix = np.array([[1 / driving_r + s * driving_c, gm * beta, 1],
+                               [0, 1 / loaded_r + s * loaded_c, -1],
+                               [1, -1, 0]], dtype=complex)
+            values.append(np.linalg.solve(matrix, np.array([source[1], 0, source[0]], dtype=complex)))
+        values = np.array(values)
+        runs.append((values[:, 0], values[:, 2]))
+    truth = [gm * beta / (1 / driving_r + 1 / loaded_r + 2j * np.pi * f * (driving_c + loaded_c)) for f in frequency]
+    return runs, np.array(truth)
+
+
+def test_tian_recovers_a_known_loop():
+    frequency = np.logspace(3, 10, 40)
+    (first, second), truth = injection_runs(frequency)
+    loop = margin.tian(first[0], first[1], second[0], second[1])
+    assert np.allclose(loop, truth, rtol=1e-9)
+
+
+def test_tian_runs_swapped_give_a_wrong_loop():
+    frequency = np.logspace(3, 10, 40)
+    (first, second), truth = injection_runs(frequency)
+    swapped = margin.tian(second[0], second[1], first[0], first[1])
+    assert not np.allclose(swapped, truth, rtol=1e-2)
+
+
+def test_tian_rejects_garbled_runs():
+    with pytest.raises(MeasureError):
+        margin.tian([1.0, np.nan], [1.0, 1.0], [1.0, 1.0], [1.0, 1.0])
+    with pytest.raises(MeasureError):
+        margin.tian([1.0], [1.0, 1.0], [1.0], [1.0])
+
+
+# ------------------------------------------------------------------------------
+# Run log
+# ------------------------------------------------------------------------------
+RUSAGE = """Note: something
+Total analysis time (seconds) = 1.5
+
+Total analysis time (seconds) = 1234.5
+
+Transient iterations = 98765
+
+Transient timepoints = 43210
+"""
+
+
+def test_cost_takes_the_last_print():
+    assert runlog.cost(RUSAGE) == (1234.5, 43210, 98765)
+
+
+def test_cost_needs_every_figure():
+    with pytest.raises(MeasureError):
+        runlog.cost(RUSAGE.replace("Transient timepoints", "Transient points"))
+    with pytest.raises(MeasureError):
+        runlog.cost("Total analysis time (seconds) = 0\nTransient iterations = 0\nTransient timepoints = 0\n")

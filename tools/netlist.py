@@ -20,7 +20,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 SCHEMATICS = ROOT / "xschem"
-LEAF_CELLS = ["zp_ota", "zp_ota_acc", "zp_bias", "zp_clkgen", "zp_boost", "zp_sumdelay", "zp_adb", "zp_acc"]
+LEAF_CELLS = ["zp_ota", "zp_ota_acc", "zp_bias", "zp_vboost", "zp_clkgen", "zp_boost", "zp_sumdelay", "zp_adb", "zp_acc"]
 
 
 def subcircuits(text):

@@ -14,19 +14,20 @@ import matplotlib.pyplot as plt  # noqa: E402
 # line: (slots, parity) with parity "" for every period, "e" or "o"
 SCHEDULE = {
     "dac_clk": ((1, 2, 3), ""),
-    "p1 / p1a": ((0, 1, 2), ""),
-    "p2 / p2a": ((3, 4, 5), ""),
-    "e2 / e2a  sample A": ((3, 4, 5), "e"),
-    "o2 / o2a  sample B": ((3, 4, 5), "o"),
-    "to  transfer A": ((0, 1, 2, 3, 4, 5), "o"),
-    "te  transfer B": ((0, 1, 2, 3, 4, 5), "e"),
+    "p1, p1a  CMFB, C_e reset": ((0, 1, 2), ""),
+    "p2  CMFB": ((3, 4, 5), ""),
+    "e2 / e2a  sample A, correct B": ((3, 4, 5), "e"),
+    "o2 / o2a  sample B, correct A": ((3, 4, 5), "o"),
+    "e1  predict B": ((0, 1, 2), "e"),
+    "o1  predict A": ((0, 1, 2), "o"),
+    "s0 / s0a  sample br0": ((3, 4, 5), ""),
     "s1 / s1a  sample br1": ((4, 5), ""),
     "d0  dump br0": ((0, 1), ""),
     "d1  dump br1": ((2, 3), ""),
-    "d2o  dump br2 bank A": ((4, 5), "o"),
-    "d2e  dump br2 bank B": ((4, 5), "e"),
-    "kp  predict": ((0, 2, 4), ""),
-    "kc  correct, hold": ((1, 3, 5), ""),
+    "d2o  dump br2 bank o": ((4, 5), "e"),
+    "d2e  dump br2 bank e": ((4, 5), "o"),
+    "kp / kpa  predict": ((0, 2, 4), ""),
+    "kc  correct, pins": ((1, 3, 5), ""),
 }
 
 
