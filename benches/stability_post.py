@@ -6,43 +6,58 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import margin, wrdata  # noqa: E402
 
-GROUPS = {
+ROWS = {
     "pm_sd_deg": ["sd_predict", "sd_correct"],
-    "pm_adb_deg": ["adb_predict", "adb_correct"],
+    "pm_adb_deg": ["adb4_predict", "adb4_correct", "adb2_predict", "adb2_correct"],
     "pm_acc_deg": ["acc_predict", "acc_correct"],
-    "pm_cm_min_deg": ["cm_sd", "cm_adb", "cm_acc"],
+    "pm_cm_min_deg": ["cm_sd", "cm_adb4", "cm_adb2", "cm_acc"],
 }
+GAIN_FREQUENCY = 100e3
+COLUMNS = ["frequency", "vx_re", "vx_im", "ix_re", "ix_im", "vg_re", "vg_im", "vy_re", "vy_im"]
 
 
-def loop_margin(folder, loop):
-    columns = wrdata.read(folder / f"loop_{loop}.txt", ["frequency", "loop_re", "loop_im"])
-    loop_gain = columns["loop_re"] + 1j * columns["loop_im"]
-    return margin.phase_margin(columns["frequency"], loop_gain)
+def runs(folder, loop):
+    """Node voltage, source current and network gain of both injections."""
+    tables = [wrdata.read(folder / f"{loop}_{run}.txt", COLUMNS) for run in ("v", "i")]
+    if not np.allclose(tables[0]["frequency"], tables[1]["frequency"]):
+        raise wrdata.MeasureError(f"{loop}: the two injection runs have different sweeps")
+    v1, i1, v2, i2 = (table[f"{name}_re"] + 1j * table[f"{name}_im"] for table in tables for name in ("vx", "ix"))
+    beta = (tables[0]["vg_re"] + 1j * tables[0]["vg_im"]) / (tables[0]["vy_re"] + 1j * tables[0]["vy_im"])
+    return tables[0]["frequency"], margin.tian(v1, i1, v2, i2), beta
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-
-    # A loop that cannot be measured is reported and its group gets no figure,
-    # so that row fails while the others are still judged.
-    for group, loops in GROUPS.items():
-        margins = []
+    for row, loops in ROWS.items():
+        margins = {}
         for loop in loops:
             try:
-                phase, crossover, _ = loop_margin(folder, loop)
+                frequency, loop_gain, beta = runs(folder, loop)
+                phase, crossover, _ = margin.phase_margin(frequency, loop_gain)
             except wrdata.MeasureError as error:
                 print(f"Error: loop {loop}: {error}")
+                margins[loop] = None
                 continue
-            margins.append(phase)
+            margins[loop] = phase
             print(f"pm_{loop}_deg = {phase:.4g}")
             print(f"fc_{loop}_mhz = {crossover / 1e6:.4g}")
-        if len(margins) == len(loops):
-            print(f"{group} = {min(margins):.4g}")
+            if not loop.startswith("cm_"):
+                index = np.argmin(np.abs(frequency - GAIN_FREQUENCY))
+                print(f"a0_{loop}_db = {20 * np.log10(abs(loop_gain[index] / beta[index])):.4g}")
 
+        # a loop without a margin leaves its row without a figure, so the row fails
+        try:
+            _, least = margin.least(margins)
+        except wrdata.MeasureError as error:
+            print(f"Error: {row}: {error}")
+            continue
+        print(f"{row} = {least:.4g}")
 
 
 if __name__ == "__main__":

@@ -4,233 +4,333 @@ K {}
 V {}
 S {}
 E {}
-T {# ============================================================} -400 -400 0 0 0.3 0.3 {}
-T {#  zp_adb.sch  --  P-CDS flip-around delay block} -400 -380 0 0 0.3 0.3 {}
-T {# ============================================================} -400 -360 0 0 0.3 0.3 {}
-C {iopin.sym} -300 -260 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -300 -240 0 0 {name=p2 lab=vss}
-C {ipin.sym} -300 -220 0 0 {name=p3 lab=inp}
-C {ipin.sym} -300 -200 0 0 {name=p4 lab=inn}
-C {opin.sym} -300 -180 0 0 {name=p5 lab=outp}
-C {opin.sym} -300 -160 0 0 {name=p6 lab=outn}
-C {ipin.sym} -300 -140 0 0 {name=p7 lab=vocm}
-C {ipin.sym} -300 -120 0 0 {name=p8 lab=vicm}
-C {ipin.sym} -300 -100 0 0 {name=p9 lab=vbn}
-C {ipin.sym} -300 -80 0 0 {name=p10 lab=vbc}
-C {ipin.sym} -300 -60 0 0 {name=p11 lab=vbp}
-C {ipin.sym} -300 -40 0 0 {name=p12 lab=p1}
-C {ipin.sym} -300 -20 0 0 {name=p13 lab=p2}
-C {ipin.sym} -300 0 0 0 {name=p14 lab=p1a}
-C {ipin.sym} -300 20 0 0 {name=p15 lab=e1}
-C {ipin.sym} -300 40 0 0 {name=p16 lab=o1}
-C {ipin.sym} -300 60 0 0 {name=p17 lab=e2}
-C {ipin.sym} -300 80 0 0 {name=p18 lab=o2}
-C {ipin.sym} -300 100 0 0 {name=p19 lab=e2a}
-C {ipin.sym} -300 120 0 0 {name=p20 lab=o2a}
-C {ipin.sym} -300 140 0 0 {name=p21 lab=te}
-C {ipin.sym} -300 160 0 0 {name=p22 lab=to}
-C {ipin.sym} -300 180 0 0 {name=p23 lab=rst}
-C {zp_cap_adb_cs.sym} 400 0 0 0 {name=XC1}
-C {lab_pin.sym} 400 30 0 1 {name=l1 lab=aAp}
-C {lab_pin.sym} 400 -30 0 1 {name=l2 lab=yAp}
-T {set A C_s, flips around the opamp} 430 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 0 0 0 {name=M1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 680 -30 0 1 {name=l3 lab=aAp}
-C {lab_pin.sym} 640 0 0 0 {name=l4 lab=e2}
-C {lab_pin.sym} 680 30 0 1 {name=l5 lab=inp}
-C {lab_pin.sym} 680 0 0 1 {name=l6 lab=vss}
-T {samples 0.38 pF, tau 0.1 ns, light load on the source} 690 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 920 0 0 0 {name=M2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 940 -30 0 1 {name=l7 lab=yAp}
-C {lab_pin.sym} 900 0 0 0 {name=l8 lab=e2a}
-C {lab_pin.sym} 940 30 0 1 {name=l9 lab=vicm}
-C {lab_pin.sym} 940 0 0 1 {name=l10 lab=vss}
-T {bottom plate to Vicm, advanced, opens first} 950 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1180 0 0 0 {name=M3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1200 -30 0 1 {name=l11 lab=aAp}
-C {lab_pin.sym} 1160 0 0 0 {name=l12 lab=to}
-C {lab_pin.sym} 1200 30 0 1 {name=l13 lab=outp}
-C {lab_pin.sym} 1200 0 0 1 {name=l14 lab=vss}
-T {in the output path, 8u keeps its pole far out} 1210 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=M4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 -30 0 1 {name=l15 lab=yAp}
-C {lab_pin.sym} 1420 0 0 0 {name=l16 lab=o1}
-C {lab_pin.sym} 1460 30 0 1 {name=l17 lab=vgp}
-C {lab_pin.sym} 1460 0 0 1 {name=l18 lab=vss}
-T {Y to X in predict, in the feedback path} 1470 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 0 0 0 {name=M5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 -30 0 1 {name=l19 lab=yAp}
-C {lab_pin.sym} 1680 0 0 0 {name=l20 lab=o2}
-C {lab_pin.sym} 1720 30 0 1 {name=l21 lab=ep}
-C {lab_pin.sym} 1720 0 0 1 {name=l22 lab=vss}
-T {Y to C_e in correct, in the feedback path} 1730 -60 0 0 0.15 0.15 {}
-C {zp_cap_adb_cs.sym} 1960 0 0 0 {name=XC2}
-C {lab_pin.sym} 1960 30 0 1 {name=l23 lab=aAn}
-C {lab_pin.sym} 1960 -30 0 1 {name=l24 lab=yAn}
-T {set A C_s, flips around the opamp} 1990 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2220 0 0 0 {name=M6 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2240 -30 0 1 {name=l25 lab=aAn}
-C {lab_pin.sym} 2200 0 0 0 {name=l26 lab=e2}
-C {lab_pin.sym} 2240 30 0 1 {name=l27 lab=inn}
-C {lab_pin.sym} 2240 0 0 1 {name=l28 lab=vss}
-T {samples 0.38 pF, tau 0.1 ns, light load on the source} 2250 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2480 0 0 0 {name=M7 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2500 -30 0 1 {name=l29 lab=yAn}
-C {lab_pin.sym} 2460 0 0 0 {name=l30 lab=e2a}
-C {lab_pin.sym} 2500 30 0 1 {name=l31 lab=vicm}
-C {lab_pin.sym} 2500 0 0 1 {name=l32 lab=vss}
-T {bottom plate to Vicm, advanced, opens first} 2510 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2740 0 0 0 {name=M8 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2760 -30 0 1 {name=l33 lab=aAn}
-C {lab_pin.sym} 2720 0 0 0 {name=l34 lab=to}
-C {lab_pin.sym} 2760 30 0 1 {name=l35 lab=outn}
-C {lab_pin.sym} 2760 0 0 1 {name=l36 lab=vss}
-T {in the output path, 8u keeps its pole far out} 2770 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M9 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 170 0 1 {name=l37 lab=yAn}
-C {lab_pin.sym} 380 200 0 0 {name=l38 lab=o1}
-C {lab_pin.sym} 420 230 0 1 {name=l39 lab=vgn}
-C {lab_pin.sym} 420 200 0 1 {name=l40 lab=vss}
-T {Y to X in predict, in the feedback path} 430 140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 200 0 0 {name=M10 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 680 170 0 1 {name=l41 lab=yAn}
-C {lab_pin.sym} 640 200 0 0 {name=l42 lab=o2}
-C {lab_pin.sym} 680 230 0 1 {name=l43 lab=en}
-C {lab_pin.sym} 680 200 0 1 {name=l44 lab=vss}
-T {Y to C_e in correct, in the feedback path} 690 140 0 0 0.15 0.15 {}
-C {zp_cap_adb_cs.sym} 400 400 0 0 {name=XC3}
-C {lab_pin.sym} 400 430 0 1 {name=l45 lab=aBp}
-C {lab_pin.sym} 400 370 0 1 {name=l46 lab=yBp}
-T {set B C_s, flips around the opamp} 430 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 400 0 0 {name=M11 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 680 370 0 1 {name=l47 lab=aBp}
-C {lab_pin.sym} 640 400 0 0 {name=l48 lab=o2}
-C {lab_pin.sym} 680 430 0 1 {name=l49 lab=inp}
-C {lab_pin.sym} 680 400 0 1 {name=l50 lab=vss}
-T {samples 0.38 pF, tau 0.1 ns, light load on the source} 690 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 920 400 0 0 {name=M12 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 940 370 0 1 {name=l51 lab=yBp}
-C {lab_pin.sym} 900 400 0 0 {name=l52 lab=o2a}
-C {lab_pin.sym} 940 430 0 1 {name=l53 lab=vicm}
-C {lab_pin.sym} 940 400 0 1 {name=l54 lab=vss}
-T {bottom plate to Vicm, advanced, opens first} 950 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1180 400 0 0 {name=M13 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1200 370 0 1 {name=l55 lab=aBp}
-C {lab_pin.sym} 1160 400 0 0 {name=l56 lab=te}
-C {lab_pin.sym} 1200 430 0 1 {name=l57 lab=outp}
-C {lab_pin.sym} 1200 400 0 1 {name=l58 lab=vss}
-T {in the output path, 8u keeps its pole far out} 1210 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 400 0 0 {name=M14 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 370 0 1 {name=l59 lab=yBp}
-C {lab_pin.sym} 1420 400 0 0 {name=l60 lab=e1}
-C {lab_pin.sym} 1460 430 0 1 {name=l61 lab=vgp}
-C {lab_pin.sym} 1460 400 0 1 {name=l62 lab=vss}
-T {Y to X in predict, in the feedback path} 1470 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 400 0 0 {name=M15 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 370 0 1 {name=l63 lab=yBp}
-C {lab_pin.sym} 1680 400 0 0 {name=l64 lab=e2}
-C {lab_pin.sym} 1720 430 0 1 {name=l65 lab=ep}
-C {lab_pin.sym} 1720 400 0 1 {name=l66 lab=vss}
-T {Y to C_e in correct, in the feedback path} 1730 340 0 0 0.15 0.15 {}
-C {zp_cap_adb_cs.sym} 1960 400 0 0 {name=XC4}
-C {lab_pin.sym} 1960 430 0 1 {name=l67 lab=aBn}
-C {lab_pin.sym} 1960 370 0 1 {name=l68 lab=yBn}
-T {set B C_s, flips around the opamp} 1990 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2220 400 0 0 {name=M16 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2240 370 0 1 {name=l69 lab=aBn}
-C {lab_pin.sym} 2200 400 0 0 {name=l70 lab=o2}
-C {lab_pin.sym} 2240 430 0 1 {name=l71 lab=inn}
-C {lab_pin.sym} 2240 400 0 1 {name=l72 lab=vss}
-T {samples 0.38 pF, tau 0.1 ns, light load on the source} 2250 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2480 400 0 0 {name=M17 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2500 370 0 1 {name=l73 lab=yBn}
-C {lab_pin.sym} 2460 400 0 0 {name=l74 lab=o2a}
-C {lab_pin.sym} 2500 430 0 1 {name=l75 lab=vicm}
-C {lab_pin.sym} 2500 400 0 1 {name=l76 lab=vss}
-T {bottom plate to Vicm, advanced, opens first} 2510 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2740 400 0 0 {name=M18 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2760 370 0 1 {name=l77 lab=aBn}
-C {lab_pin.sym} 2720 400 0 0 {name=l78 lab=te}
-C {lab_pin.sym} 2760 430 0 1 {name=l79 lab=outn}
-C {lab_pin.sym} 2760 400 0 1 {name=l80 lab=vss}
-T {in the output path, 8u keeps its pole far out} 2770 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=M19 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 570 0 1 {name=l81 lab=yBn}
-C {lab_pin.sym} 380 600 0 0 {name=l82 lab=e1}
-C {lab_pin.sym} 420 630 0 1 {name=l83 lab=vgn}
-C {lab_pin.sym} 420 600 0 1 {name=l84 lab=vss}
-T {Y to X in predict, in the feedback path} 430 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 600 0 0 {name=M20 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 680 570 0 1 {name=l85 lab=yBn}
-C {lab_pin.sym} 640 600 0 0 {name=l86 lab=e2}
-C {lab_pin.sym} 680 630 0 1 {name=l87 lab=en}
-C {lab_pin.sym} 680 600 0 1 {name=l88 lab=vss}
-T {Y to C_e in correct, in the feedback path} 690 540 0 0 0.15 0.15 {}
-C {zp_cap_adb_ce.sym} 400 800 0 0 {name=XC5}
-C {lab_pin.sym} 400 830 0 1 {name=l89 lab=ep}
-C {lab_pin.sym} 400 770 0 1 {name=l90 lab=vgp}
-T {error capacitor C_e, plate b on the opamp input} 430 740 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 800 0 0 {name=M21 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 680 770 0 1 {name=l91 lab=ep}
-C {lab_pin.sym} 640 800 0 0 {name=l92 lab=p1a}
-C {lab_pin.sym} 680 830 0 1 {name=l93 lab=vicm}
-C {lab_pin.sym} 680 800 0 1 {name=l94 lab=vss}
-T {C_e to Vicm in predict, small cap, advanced line} 690 740 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 920 800 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 940 770 0 1 {name=l95 lab=vgp}
-C {lab_pin.sym} 900 800 0 0 {name=l96 lab=rst}
-C {lab_pin.sym} 940 830 0 1 {name=l97 lab=vicm}
-C {lab_pin.sym} 940 800 0 1 {name=l98 lab=vss}
-T {reset only, minimum to keep C_p low} 950 740 0 0 0.15 0.15 {}
-C {zp_cap_adb_ce.sym} 1180 800 0 0 {name=XC6}
-C {lab_pin.sym} 1180 830 0 1 {name=l99 lab=en}
-C {lab_pin.sym} 1180 770 0 1 {name=l100 lab=vgn}
-T {error capacitor C_e, plate b on the opamp input} 1210 740 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 800 0 0 {name=M23 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 770 0 1 {name=l101 lab=en}
-C {lab_pin.sym} 1420 800 0 0 {name=l102 lab=p1a}
-C {lab_pin.sym} 1460 830 0 1 {name=l103 lab=vicm}
-C {lab_pin.sym} 1460 800 0 1 {name=l104 lab=vss}
-T {C_e to Vicm in predict, small cap, advanced line} 1470 740 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 800 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 770 0 1 {name=l105 lab=vgn}
-C {lab_pin.sym} 1680 800 0 0 {name=l106 lab=rst}
-C {lab_pin.sym} 1720 830 0 1 {name=l107 lab=vicm}
-C {lab_pin.sym} 1720 800 0 1 {name=l108 lab=vss}
-T {reset only, minimum to keep C_p low} 1730 740 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1960 800 0 0 {name=M25 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1980 770 0 1 {name=l109 lab=outp}
-C {lab_pin.sym} 1940 800 0 0 {name=l110 lab=rst}
-C {lab_pin.sym} 1980 830 0 1 {name=l111 lab=outn}
-C {lab_pin.sym} 1980 800 0 1 {name=l112 lab=vss}
-T {reset short of the output, not in a settling path} 1990 740 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 400 1000 0 0 {name=CP1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 400 970 0 1 {name=l113 lab=outp}
-C {lab_pin.sym} 400 1030 0 1 {name=l114 lab=vss}
-T {output wire to the next stage, summer and accumulator} 430 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 660 1000 0 0 {name=CP2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 660 970 0 1 {name=l115 lab=vgp}
-C {lab_pin.sym} 660 1030 0 1 {name=l116 lab=vss}
-T {summing node wire} 690 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 920 1000 0 0 {name=CP3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 920 970 0 1 {name=l117 lab=outn}
-C {lab_pin.sym} 920 1030 0 1 {name=l118 lab=vss}
-T {output wire to the next stage, summer and accumulator} 950 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1180 1000 0 0 {name=CP4 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1180 970 0 1 {name=l119 lab=vgn}
-C {lab_pin.sym} 1180 1030 0 1 {name=l120 lab=vss}
-T {summing node wire} 1210 940 0 0 0.15 0.15 {}
-C {zp_ota.sym} 400 1200 0 0 {name=x1 k=\{k\}}
-C {lab_pin.sym} 300 1150 0 0 {name=l121 lab=vdd}
-C {lab_pin.sym} 300 1170 0 0 {name=l122 lab=vss}
-C {lab_pin.sym} 300 1190 0 0 {name=l123 lab=vgn}
-C {lab_pin.sym} 300 1210 0 0 {name=l124 lab=vgp}
-C {lab_pin.sym} 300 1230 0 0 {name=l125 lab=outp}
-C {lab_pin.sym} 300 1250 0 0 {name=l126 lab=outn}
-C {lab_pin.sym} 500 1150 0 1 {name=l127 lab=vocm}
-C {lab_pin.sym} 500 1170 0 1 {name=l128 lab=vbn}
-C {lab_pin.sym} 500 1190 0 1 {name=l129 lab=vbc}
-C {lab_pin.sym} 500 1210 0 1 {name=l130 lab=vbp}
-C {lab_pin.sym} 500 1230 0 1 {name=l131 lab=p1}
-C {lab_pin.sym} 500 1250 0 1 {name=l132 lab=p2}
-T {zp_ota, k fingers: 1.0 mA for t2, 0.5 mA for t3 and t4} 430 1040 0 0 0.15 0.15 {}
+T {============================================================} -200 -300 0 0 0.3 0.3 {}
+T {zp_adb.sch  flip-around delay with predictive CDS} -200 -280 0 0 0.3 0.3 {}
+T {============================================================} -200 -260 0 0 0.3 0.3 {}
+T {set A samples on e2, predicts through P_s on o1, corrects through C_s on o2; set B uses o2, e1, e2} -200 -230 0 0 0.2 0.2 {}
+C {iopin.sym} -200 -200 0 0 {name=p0 lab=vdd}
+C {iopin.sym} -200 -180 0 0 {name=p1 lab=vss}
+C {ipin.sym} -200 -160 0 0 {name=p2 lab=inp}
+C {ipin.sym} -200 -140 0 0 {name=p3 lab=inn}
+C {opin.sym} -200 -120 0 0 {name=p4 lab=outp}
+C {opin.sym} -200 -100 0 0 {name=p5 lab=outn}
+C {ipin.sym} -200 -80 0 0 {name=p6 lab=vocm}
+C {ipin.sym} -200 -60 0 0 {name=p7 lab=vicm}
+C {ipin.sym} -200 -40 0 0 {name=p8 lab=vbn}
+C {ipin.sym} -200 -20 0 0 {name=p9 lab=vbc}
+C {ipin.sym} -200 0 0 0 {name=p10 lab=vbp}
+C {ipin.sym} -200 20 0 0 {name=p11 lab=p1}
+C {ipin.sym} -200 40 0 0 {name=p12 lab=p2}
+C {ipin.sym} -200 60 0 0 {name=p13 lab=p1a}
+C {ipin.sym} -200 80 0 0 {name=p14 lab=e1}
+C {ipin.sym} -200 100 0 0 {name=p15 lab=o1}
+C {ipin.sym} -200 120 0 0 {name=p16 lab=e2}
+C {ipin.sym} -200 140 0 0 {name=p17 lab=o2}
+C {ipin.sym} -200 160 0 0 {name=p18 lab=e2a}
+C {ipin.sym} -200 180 0 0 {name=p19 lab=o2a}
+C {ipin.sym} -200 200 0 0 {name=p20 lab=rst}
+C {ipin.sym} -200 220 0 0 {name=p21 lab=rst_b}
+T {set A, side p} 160 310 0 0 0.25 0.25 {}
+C {zp_cap_adb_cs.sym} 200 400 0 0 {name=XCAp}
+C {lab_pin.sym} 200 430 0 1 {name=lcApa lab=aAp}
+C {lab_pin.sym} 200 370 0 1 {name=lcApb lab=yAp}
+T {C_s, main} 240 440 0 0 0.15 0.15 {}
+C {zp_cap_adb_cp.sym} 480 400 0 0 {name=XPAp}
+C {lab_pin.sym} 480 430 0 1 {name=lpApa lab=aAp}
+C {lab_pin.sym} 480 370 0 1 {name=lpApb lab=zAp}
+T {P_s, predict copy on the same top plate} 520 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 400 0 0 {name=MAp1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 370 0 1 {name=lAp1d sig_type=std_logic lab=aAp}
+C {lab_pin.sym} 820 400 0 0 {name=lAp1g sig_type=std_logic lab=e2}
+C {lab_pin.sym} 860 430 0 1 {name=lAp1s sig_type=std_logic lab=inp}
+C {lab_pin.sym} 860 400 0 1 {name=lAp1b sig_type=std_logic lab=vss}
+T {sample: full swing into 570 fF, 0.6 ns at 0.8 V and ss_cold} 880 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 400 0 0 {name=MAp2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 370 0 1 {name=lAp2d sig_type=std_logic lab=aAp}
+C {lab_pin.sym} 1240 400 0 0 {name=lAp2g sig_type=std_logic lab=o1}
+C {lab_pin.sym} 1280 430 0 1 {name=lAp2s sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1280 400 0 1 {name=lAp2b sig_type=std_logic lab=vss}
+T {flip to the output in predict, full swing} 1300 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 400 0 0 {name=MAp3 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 370 0 1 {name=lAp3d sig_type=std_logic lab=aAp}
+C {lab_pin.sym} 1660 400 0 0 {name=lAp3g sig_type=std_logic lab=o2}
+C {lab_pin.sym} 1700 430 0 1 {name=lAp3s sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1700 400 0 1 {name=lAp3b sig_type=std_logic lab=vss}
+T {flip in correct; sized so its RC stays under a tenth of the loop tau} 1720 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 400 0 0 {name=MAp4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 370 0 1 {name=lAp4d sig_type=std_logic lab=yAp}
+C {lab_pin.sym} 2080 400 0 0 {name=lAp4g sig_type=std_logic lab=e2a}
+C {lab_pin.sym} 2120 430 0 1 {name=lAp4s sig_type=std_logic lab=vicm}
+C {lab_pin.sym} 2120 400 0 1 {name=lAp4b sig_type=std_logic lab=vss}
+T {bottom plate, opens first; vicm only, so 4 um is enough} 2140 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 400 0 0 {name=MAp5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2540 370 0 1 {name=lAp5d sig_type=std_logic lab=yAp}
+C {lab_pin.sym} 2500 400 0 0 {name=lAp5g sig_type=std_logic lab=o2}
+C {lab_pin.sym} 2540 430 0 1 {name=lAp5s sig_type=std_logic lab=ep}
+C {lab_pin.sym} 2540 400 0 1 {name=lAp5b sig_type=std_logic lab=vss}
+T {main plate to the error node in correct} 2560 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 400 0 0 {name=MAp6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2960 370 0 1 {name=lAp6d sig_type=std_logic lab=zAp}
+C {lab_pin.sym} 2920 400 0 0 {name=lAp6g sig_type=std_logic lab=e2a}
+C {lab_pin.sym} 2960 430 0 1 {name=lAp6s sig_type=std_logic lab=vicm}
+C {lab_pin.sym} 2960 400 0 1 {name=lAp6b sig_type=std_logic lab=vss}
+T {predict plate to vicm, half the main switch} 2980 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3360 400 0 0 {name=MAp7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3380 370 0 1 {name=lAp7d sig_type=std_logic lab=zAp}
+C {lab_pin.sym} 3340 400 0 0 {name=lAp7g sig_type=std_logic lab=o1}
+C {lab_pin.sym} 3380 430 0 1 {name=lAp7s sig_type=std_logic lab=gp}
+C {lab_pin.sym} 3380 400 0 1 {name=lAp7b sig_type=std_logic lab=vss}
+T {predict plate to the predict bus} 3400 440 0 0 0.15 0.15 {}
+T {set A, side n} 160 610 0 0 0.25 0.25 {}
+C {zp_cap_adb_cs.sym} 200 700 0 0 {name=XCAn}
+C {lab_pin.sym} 200 730 0 1 {name=lcAna lab=aAn}
+C {lab_pin.sym} 200 670 0 1 {name=lcAnb lab=yAn}
+T {as in set A, side p} 240 740 0 0 0.15 0.15 {}
+C {zp_cap_adb_cp.sym} 480 700 0 0 {name=XPAn}
+C {lab_pin.sym} 480 730 0 1 {name=lpAna lab=aAn}
+C {lab_pin.sym} 480 670 0 1 {name=lpAnb lab=zAn}
+T {as in set A, side p} 520 740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 700 0 0 {name=MAn1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 670 0 1 {name=lAn1d sig_type=std_logic lab=aAn}
+C {lab_pin.sym} 820 700 0 0 {name=lAn1g sig_type=std_logic lab=e2}
+C {lab_pin.sym} 860 730 0 1 {name=lAn1s sig_type=std_logic lab=inn}
+C {lab_pin.sym} 860 700 0 1 {name=lAn1b sig_type=std_logic lab=vss}
+T {as in set A, side p} 880 740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 700 0 0 {name=MAn2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 670 0 1 {name=lAn2d sig_type=std_logic lab=aAn}
+C {lab_pin.sym} 1240 700 0 0 {name=lAn2g sig_type=std_logic lab=o1}
+C {lab_pin.sym} 1280 730 0 1 {name=lAn2s sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1280 700 0 1 {name=lAn2b sig_type=std_logic lab=vss}
+T {as in set A, side p} 1300 740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 700 0 0 {name=MAn3 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 670 0 1 {name=lAn3d sig_type=std_logic lab=aAn}
+C {lab_pin.sym} 1660 700 0 0 {name=lAn3g sig_type=std_logic lab=o2}
+C {lab_pin.sym} 1700 730 0 1 {name=lAn3s sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1700 700 0 1 {name=lAn3b sig_type=std_logic lab=vss}
+T {as in set A, side p} 1720 740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 700 0 0 {name=MAn4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 670 0 1 {name=lAn4d sig_type=std_logic lab=yAn}
+C {lab_pin.sym} 2080 700 0 0 {name=lAn4g sig_type=std_logic lab=e2a}
+C {lab_pin.sym} 2120 730 0 1 {name=lAn4s sig_type=std_logic lab=vicm}
+C {lab_pin.sym} 2120 700 0 1 {name=lAn4b sig_type=std_logic lab=vss}
+T {as in set A, side p} 2140 740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 700 0 0 {name=MAn5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2540 670 0 1 {name=lAn5d sig_type=std_logic lab=yAn}
+C {lab_pin.sym} 2500 700 0 0 {name=lAn5g sig_type=std_logic lab=o2}
+C {lab_pin.sym} 2540 730 0 1 {name=lAn5s sig_type=std_logic lab=en}
+C {lab_pin.sym} 2540 700 0 1 {name=lAn5b sig_type=std_logic lab=vss}
+T {as in set A, side p} 2560 740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 700 0 0 {name=MAn6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2960 670 0 1 {name=lAn6d sig_type=std_logic lab=zAn}
+C {lab_pin.sym} 2920 700 0 0 {name=lAn6g sig_type=std_logic lab=e2a}
+C {lab_pin.sym} 2960 730 0 1 {name=lAn6s sig_type=std_logic lab=vicm}
+C {lab_pin.sym} 2960 700 0 1 {name=lAn6b sig_type=std_logic lab=vss}
+T {as in set A, side p} 2980 740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3360 700 0 0 {name=MAn7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3380 670 0 1 {name=lAn7d sig_type=std_logic lab=zAn}
+C {lab_pin.sym} 3340 700 0 0 {name=lAn7g sig_type=std_logic lab=o1}
+C {lab_pin.sym} 3380 730 0 1 {name=lAn7s sig_type=std_logic lab=gn}
+C {lab_pin.sym} 3380 700 0 1 {name=lAn7b sig_type=std_logic lab=vss}
+T {as in set A, side p} 3400 740 0 0 0.15 0.15 {}
+T {set B, side p} 160 910 0 0 0.25 0.25 {}
+C {zp_cap_adb_cs.sym} 200 1000 0 0 {name=XCBp}
+C {lab_pin.sym} 200 1030 0 1 {name=lcBpa lab=aBp}
+C {lab_pin.sym} 200 970 0 1 {name=lcBpb lab=yBp}
+T {as in set A, side p} 240 1040 0 0 0.15 0.15 {}
+C {zp_cap_adb_cp.sym} 480 1000 0 0 {name=XPBp}
+C {lab_pin.sym} 480 1030 0 1 {name=lpBpa lab=aBp}
+C {lab_pin.sym} 480 970 0 1 {name=lpBpb lab=zBp}
+T {as in set A, side p} 520 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1000 0 0 {name=MBp1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 970 0 1 {name=lBp1d sig_type=std_logic lab=aBp}
+C {lab_pin.sym} 820 1000 0 0 {name=lBp1g sig_type=std_logic lab=o2}
+C {lab_pin.sym} 860 1030 0 1 {name=lBp1s sig_type=std_logic lab=inp}
+C {lab_pin.sym} 860 1000 0 1 {name=lBp1b sig_type=std_logic lab=vss}
+T {as in set A, side p} 880 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1000 0 0 {name=MBp2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 970 0 1 {name=lBp2d sig_type=std_logic lab=aBp}
+C {lab_pin.sym} 1240 1000 0 0 {name=lBp2g sig_type=std_logic lab=e1}
+C {lab_pin.sym} 1280 1030 0 1 {name=lBp2s sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1280 1000 0 1 {name=lBp2b sig_type=std_logic lab=vss}
+T {as in set A, side p} 1300 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1000 0 0 {name=MBp3 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 970 0 1 {name=lBp3d sig_type=std_logic lab=aBp}
+C {lab_pin.sym} 1660 1000 0 0 {name=lBp3g sig_type=std_logic lab=e2}
+C {lab_pin.sym} 1700 1030 0 1 {name=lBp3s sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1700 1000 0 1 {name=lBp3b sig_type=std_logic lab=vss}
+T {as in set A, side p} 1720 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1000 0 0 {name=MBp4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 970 0 1 {name=lBp4d sig_type=std_logic lab=yBp}
+C {lab_pin.sym} 2080 1000 0 0 {name=lBp4g sig_type=std_logic lab=o2a}
+C {lab_pin.sym} 2120 1030 0 1 {name=lBp4s sig_type=std_logic lab=vicm}
+C {lab_pin.sym} 2120 1000 0 1 {name=lBp4b sig_type=std_logic lab=vss}
+T {as in set A, side p} 2140 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 1000 0 0 {name=MBp5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2540 970 0 1 {name=lBp5d sig_type=std_logic lab=yBp}
+C {lab_pin.sym} 2500 1000 0 0 {name=lBp5g sig_type=std_logic lab=e2}
+C {lab_pin.sym} 2540 1030 0 1 {name=lBp5s sig_type=std_logic lab=ep}
+C {lab_pin.sym} 2540 1000 0 1 {name=lBp5b sig_type=std_logic lab=vss}
+T {as in set A, side p} 2560 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 1000 0 0 {name=MBp6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2960 970 0 1 {name=lBp6d sig_type=std_logic lab=zBp}
+C {lab_pin.sym} 2920 1000 0 0 {name=lBp6g sig_type=std_logic lab=o2a}
+C {lab_pin.sym} 2960 1030 0 1 {name=lBp6s sig_type=std_logic lab=vicm}
+C {lab_pin.sym} 2960 1000 0 1 {name=lBp6b sig_type=std_logic lab=vss}
+T {as in set A, side p} 2980 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3360 1000 0 0 {name=MBp7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3380 970 0 1 {name=lBp7d sig_type=std_logic lab=zBp}
+C {lab_pin.sym} 3340 1000 0 0 {name=lBp7g sig_type=std_logic lab=e1}
+C {lab_pin.sym} 3380 1030 0 1 {name=lBp7s sig_type=std_logic lab=gp}
+C {lab_pin.sym} 3380 1000 0 1 {name=lBp7b sig_type=std_logic lab=vss}
+T {as in set A, side p} 3400 1040 0 0 0.15 0.15 {}
+T {set B, side n} 160 1210 0 0 0.25 0.25 {}
+C {zp_cap_adb_cs.sym} 200 1300 0 0 {name=XCBn}
+C {lab_pin.sym} 200 1330 0 1 {name=lcBna lab=aBn}
+C {lab_pin.sym} 200 1270 0 1 {name=lcBnb lab=yBn}
+T {as in set A, side p} 240 1340 0 0 0.15 0.15 {}
+C {zp_cap_adb_cp.sym} 480 1300 0 0 {name=XPBn}
+C {lab_pin.sym} 480 1330 0 1 {name=lpBna lab=aBn}
+C {lab_pin.sym} 480 1270 0 1 {name=lpBnb lab=zBn}
+T {as in set A, side p} 520 1340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1300 0 0 {name=MBn1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 1270 0 1 {name=lBn1d sig_type=std_logic lab=aBn}
+C {lab_pin.sym} 820 1300 0 0 {name=lBn1g sig_type=std_logic lab=o2}
+C {lab_pin.sym} 860 1330 0 1 {name=lBn1s sig_type=std_logic lab=inn}
+C {lab_pin.sym} 860 1300 0 1 {name=lBn1b sig_type=std_logic lab=vss}
+T {as in set A, side p} 880 1340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1300 0 0 {name=MBn2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 1270 0 1 {name=lBn2d sig_type=std_logic lab=aBn}
+C {lab_pin.sym} 1240 1300 0 0 {name=lBn2g sig_type=std_logic lab=e1}
+C {lab_pin.sym} 1280 1330 0 1 {name=lBn2s sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1280 1300 0 1 {name=lBn2b sig_type=std_logic lab=vss}
+T {as in set A, side p} 1300 1340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1300 0 0 {name=MBn3 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 1270 0 1 {name=lBn3d sig_type=std_logic lab=aBn}
+C {lab_pin.sym} 1660 1300 0 0 {name=lBn3g sig_type=std_logic lab=e2}
+C {lab_pin.sym} 1700 1330 0 1 {name=lBn3s sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1700 1300 0 1 {name=lBn3b sig_type=std_logic lab=vss}
+T {as in set A, side p} 1720 1340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1300 0 0 {name=MBn4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 1270 0 1 {name=lBn4d sig_type=std_logic lab=yBn}
+C {lab_pin.sym} 2080 1300 0 0 {name=lBn4g sig_type=std_logic lab=o2a}
+C {lab_pin.sym} 2120 1330 0 1 {name=lBn4s sig_type=std_logic lab=vicm}
+C {lab_pin.sym} 2120 1300 0 1 {name=lBn4b sig_type=std_logic lab=vss}
+T {as in set A, side p} 2140 1340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 1300 0 0 {name=MBn5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2540 1270 0 1 {name=lBn5d sig_type=std_logic lab=yBn}
+C {lab_pin.sym} 2500 1300 0 0 {name=lBn5g sig_type=std_logic lab=e2}
+C {lab_pin.sym} 2540 1330 0 1 {name=lBn5s sig_type=std_logic lab=en}
+C {lab_pin.sym} 2540 1300 0 1 {name=lBn5b sig_type=std_logic lab=vss}
+T {as in set A, side p} 2560 1340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 1300 0 0 {name=MBn6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2960 1270 0 1 {name=lBn6d sig_type=std_logic lab=zBn}
+C {lab_pin.sym} 2920 1300 0 0 {name=lBn6g sig_type=std_logic lab=o2a}
+C {lab_pin.sym} 2960 1330 0 1 {name=lBn6s sig_type=std_logic lab=vicm}
+C {lab_pin.sym} 2960 1300 0 1 {name=lBn6b sig_type=std_logic lab=vss}
+T {as in set A, side p} 2980 1340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3360 1300 0 0 {name=MBn7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3380 1270 0 1 {name=lBn7d sig_type=std_logic lab=zBn}
+C {lab_pin.sym} 3340 1300 0 0 {name=lBn7g sig_type=std_logic lab=e1}
+C {lab_pin.sym} 3380 1330 0 1 {name=lBn7s sig_type=std_logic lab=gn}
+C {lab_pin.sym} 3380 1300 0 1 {name=lBn7b sig_type=std_logic lab=vss}
+T {as in set A, side p} 3400 1340 0 0 0.15 0.15 {}
+T {as in set A, side p} 160 1510 0 0 0.25 0.25 {}
+C {zp_cap_adb_ce.sym} 200 1600 0 0 {name=XEp}
+C {lab_pin.sym} 200 1630 0 1 {name=lEpa lab=ep}
+C {lab_pin.sym} 200 1570 0 1 {name=lEpb lab=vgp}
+T {as in set A, side p} 240 1640 0 0 0.15 0.15 {}
+C {zp_cap_adb_ce.sym} 480 1600 0 0 {name=XEn}
+C {lab_pin.sym} 480 1630 0 1 {name=lEna lab=en}
+C {lab_pin.sym} 480 1570 0 1 {name=lEnb lab=vgn}
+T {as in set A, side p} 520 1640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1600 0 0 {name=ME1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 1570 0 1 {name=lE1d sig_type=std_logic lab=ep}
+C {lab_pin.sym} 820 1600 0 0 {name=lE1g sig_type=std_logic lab=p1a}
+C {lab_pin.sym} 860 1630 0 1 {name=lE1s sig_type=std_logic lab=vicm}
+C {lab_pin.sym} 860 1600 0 1 {name=lE1b sig_type=std_logic lab=vss}
+T {as in set A, side p} 880 1640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1600 0 0 {name=ME2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 1570 0 1 {name=lE2d sig_type=std_logic lab=en}
+C {lab_pin.sym} 1240 1600 0 0 {name=lE2g sig_type=std_logic lab=p1a}
+C {lab_pin.sym} 1280 1630 0 1 {name=lE2s sig_type=std_logic lab=vicm}
+C {lab_pin.sym} 1280 1600 0 1 {name=lE2b sig_type=std_logic lab=vss}
+T {as in set A, side p} 1300 1640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1600 0 0 {name=MR1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 1570 0 1 {name=lR1d sig_type=std_logic lab=vgp}
+C {lab_pin.sym} 1660 1600 0 0 {name=lR1g sig_type=std_logic lab=rst}
+C {lab_pin.sym} 1700 1630 0 1 {name=lR1s sig_type=std_logic lab=vicm}
+C {lab_pin.sym} 1700 1600 0 1 {name=lR1b sig_type=std_logic lab=vss}
+T {as in set A, side p} 1720 1640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1600 0 0 {name=MR2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 1630 0 1 {name=lR2d sig_type=std_logic lab=vgp}
+C {lab_pin.sym} 2080 1600 0 0 {name=lR2g sig_type=std_logic lab=rst_b}
+C {lab_pin.sym} 2120 1570 0 1 {name=lR2s sig_type=std_logic lab=vicm}
+C {lab_pin.sym} 2120 1600 0 1 {name=lR2b sig_type=std_logic lab=vdd}
+T {as in set A, side p} 2140 1640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 1600 0 0 {name=MR3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2540 1570 0 1 {name=lR3d sig_type=std_logic lab=vgn}
+C {lab_pin.sym} 2500 1600 0 0 {name=lR3g sig_type=std_logic lab=rst}
+C {lab_pin.sym} 2540 1630 0 1 {name=lR3s sig_type=std_logic lab=vicm}
+C {lab_pin.sym} 2540 1600 0 1 {name=lR3b sig_type=std_logic lab=vss}
+T {as in set A, side p} 2560 1640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2940 1600 0 0 {name=MR4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2960 1630 0 1 {name=lR4d sig_type=std_logic lab=vgn}
+C {lab_pin.sym} 2920 1600 0 0 {name=lR4g sig_type=std_logic lab=rst_b}
+C {lab_pin.sym} 2960 1570 0 1 {name=lR4s sig_type=std_logic lab=vicm}
+C {lab_pin.sym} 2960 1600 0 1 {name=lR4b sig_type=std_logic lab=vdd}
+T {as in set A, side p} 2980 1640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3360 1600 0 0 {name=MR5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3380 1570 0 1 {name=lR5d sig_type=std_logic lab=outp}
+C {lab_pin.sym} 3340 1600 0 0 {name=lR5g sig_type=std_logic lab=rst}
+C {lab_pin.sym} 3380 1630 0 1 {name=lR5s sig_type=std_logic lab=outn}
+C {lab_pin.sym} 3380 1600 0 1 {name=lR5b sig_type=std_logic lab=vss}
+T {as in set A, side p} 3400 1640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3780 1600 0 0 {name=MR6 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3800 1630 0 1 {name=lR6d sig_type=std_logic lab=outp}
+C {lab_pin.sym} 3760 1600 0 0 {name=lR6g sig_type=std_logic lab=rst_b}
+C {lab_pin.sym} 3800 1570 0 1 {name=lR6s sig_type=std_logic lab=outn}
+C {lab_pin.sym} 3800 1600 0 1 {name=lR6b sig_type=std_logic lab=vdd}
+T {as in set A, side p} 3820 1640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 1600 0 0 {name=MG1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 1570 0 1 {name=lG1d sig_type=std_logic lab=gp}
+C {lab_pin.sym} 4180 1600 0 0 {name=lG1g sig_type=std_logic lab=p1a}
+C {lab_pin.sym} 4220 1630 0 1 {name=lG1s sig_type=std_logic lab=vgp}
+C {lab_pin.sym} 4220 1600 0 1 {name=lG1b sig_type=std_logic lab=vss}
+T {predict bus to the opamp input on the advanced edge: it opens with C_e, before the predict top plate injects} 4240 1640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4620 1600 0 0 {name=MG2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4640 1570 0 1 {name=lG2d sig_type=std_logic lab=gn}
+C {lab_pin.sym} 4600 1600 0 0 {name=lG2g sig_type=std_logic lab=p1a}
+C {lab_pin.sym} 4640 1630 0 1 {name=lG2s sig_type=std_logic lab=vgn}
+C {lab_pin.sym} 4640 1600 0 1 {name=lG2b sig_type=std_logic lab=vss}
+T {as MG1} 4660 1640 0 0 0.15 0.15 {}
+C {zp_ota.sym} 400 1900 0 0 {name=x1 k=\{k\}}
+C {lab_pin.sym} 300 1850 0 0 {name=lo1 lab=vdd}
+C {lab_pin.sym} 300 1870 0 0 {name=lo2 lab=vss}
+C {lab_pin.sym} 300 1890 0 0 {name=lo3 lab=vgn}
+C {lab_pin.sym} 300 1910 0 0 {name=lo4 lab=vgp}
+C {lab_pin.sym} 300 1930 0 0 {name=lo5 lab=outp}
+C {lab_pin.sym} 300 1950 0 0 {name=lo6 lab=outn}
+C {lab_pin.sym} 500 1850 0 1 {name=lo7 lab=vocm}
+C {lab_pin.sym} 500 1870 0 1 {name=lo8 lab=vbn}
+C {lab_pin.sym} 500 1890 0 1 {name=lo9 lab=vbc}
+C {lab_pin.sym} 500 1910 0 1 {name=lo10 lab=vbp}
+C {lab_pin.sym} 500 1930 0 1 {name=lo11 lab=p1}
+C {lab_pin.sym} 500 1950 0 1 {name=lo12 lab=p2}
+C {lab_pin.sym} 500 1970 0 1 {name=lo13 lab=p1a}
+T {as in set A, side p} 560 1900 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1260 1900 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1260 1870 0 1 {name=lW1a lab=outp}
+C {lab_pin.sym} 1260 1930 0 1 {name=lW1b lab=vss}
+T {as in set A, side p} 1300 1940 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1680 1900 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1680 1870 0 1 {name=lW2a lab=outn}
+C {lab_pin.sym} 1680 1930 0 1 {name=lW2b lab=vss}
+T {as in set A, side p} 1720 1940 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2100 1900 0 0 {name=CW3 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2100 1870 0 1 {name=lW3a lab=vgp}
+C {lab_pin.sym} 2100 1930 0 1 {name=lW3b lab=vss}
+T {as in set A, side p} 2140 1940 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2520 1900 0 0 {name=CW4 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2520 1870 0 1 {name=lW4a lab=vgn}
+C {lab_pin.sym} 2520 1930 0 1 {name=lW4b lab=vss}
+T {as in set A, side p} 2560 1940 0 0 0.15 0.15 {}

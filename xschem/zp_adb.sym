@@ -7,10 +7,10 @@ template="name=x1 k=4"
 V {}
 S {}
 E {}
-P 4 5 -100 -20 100 -20 100 500 -100 500 -100 -20 {}
-T {# ==================================================} -100 -110 0 0 0.15 0.15 {layer=8}
-T {#  zp_adb.sym  --  P-CDS flip-around delay block} -100 -95 0 0 0.15 0.15 {layer=8}
-T {# ==================================================} -100 -80 0 0 0.15 0.15 {layer=8}
+T {============================================================} -100 -110 0 0 0.15 0.15 {layer=8}
+T {zp_adb.sym  P-CDS flip-around delay stage} -100 -95 0 0 0.15 0.15 {layer=8}
+T {============================================================} -100 -80 0 0 0.15 0.15 {layer=8}
+P 4 5 -100 -20 100 -20 100 420 -100 420 -100 -20 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=vdd dir=inout}
 L 4 -120 0 -100 0 {}
 T {vdd} -95 -5 0 0 0.15 0.15 {}
@@ -23,27 +23,27 @@ T {inp} -95 35 0 0 0.15 0.15 {}
 B 5 -122.5 57.5 -117.5 62.5 {name=inn dir=in}
 L 4 -120 60 -100 60 {}
 T {inn} -95 55 0 0 0.15 0.15 {}
-B 5 117.5 77.5 122.5 82.5 {name=outp dir=out}
-L 4 100 80 120 80 {}
-T {outp} 95 75 0 1 0.15 0.15 {}
-B 5 117.5 97.5 122.5 102.5 {name=outn dir=out}
-L 4 100 100 120 100 {}
-T {outn} 95 95 0 1 0.15 0.15 {}
-B 5 -122.5 117.5 -117.5 122.5 {name=vocm dir=in}
+B 5 117.5 37.5 122.5 42.5 {name=outp dir=out}
+L 4 100 40 120 40 {}
+T {outp} 95 35 0 1 0.15 0.15 {}
+B 5 117.5 57.5 122.5 62.5 {name=outn dir=out}
+L 4 100 60 120 60 {}
+T {outn} 95 55 0 1 0.15 0.15 {}
+B 5 -122.5 97.5 -117.5 102.5 {name=vocm dir=in}
+L 4 -120 100 -100 100 {}
+T {vocm} -95 95 0 0 0.15 0.15 {}
+B 5 -122.5 117.5 -117.5 122.5 {name=vicm dir=in}
 L 4 -120 120 -100 120 {}
-T {vocm} -95 115 0 0 0.15 0.15 {}
-B 5 -122.5 137.5 -117.5 142.5 {name=vicm dir=in}
+T {vicm} -95 115 0 0 0.15 0.15 {}
+B 5 -122.5 137.5 -117.5 142.5 {name=vbn dir=in}
 L 4 -120 140 -100 140 {}
-T {vicm} -95 135 0 0 0.15 0.15 {}
-B 5 -122.5 157.5 -117.5 162.5 {name=vbn dir=in}
+T {vbn} -95 135 0 0 0.15 0.15 {}
+B 5 -122.5 157.5 -117.5 162.5 {name=vbc dir=in}
 L 4 -120 160 -100 160 {}
-T {vbn} -95 155 0 0 0.15 0.15 {}
-B 5 -122.5 177.5 -117.5 182.5 {name=vbc dir=in}
+T {vbc} -95 155 0 0 0.15 0.15 {}
+B 5 -122.5 177.5 -117.5 182.5 {name=vbp dir=in}
 L 4 -120 180 -100 180 {}
-T {vbc} -95 175 0 0 0.15 0.15 {}
-B 5 -122.5 197.5 -117.5 202.5 {name=vbp dir=in}
-L 4 -120 200 -100 200 {}
-T {vbp} -95 195 0 0 0.15 0.15 {}
+T {vbp} -95 175 0 0 0.15 0.15 {}
 B 5 -122.5 217.5 -117.5 222.5 {name=p1 dir=in}
 L 4 -120 220 -100 220 {}
 T {p1} -95 215 0 0 0.15 0.15 {}
@@ -71,15 +71,12 @@ T {e2a} -95 355 0 0 0.15 0.15 {}
 B 5 -122.5 377.5 -117.5 382.5 {name=o2a dir=in}
 L 4 -120 380 -100 380 {}
 T {o2a} -95 375 0 0 0.15 0.15 {}
-B 5 -122.5 397.5 -117.5 402.5 {name=te dir=in}
-L 4 -120 400 -100 400 {}
-T {te} -95 395 0 0 0.15 0.15 {}
-B 5 -122.5 417.5 -117.5 422.5 {name=to dir=in}
-L 4 -120 420 -100 420 {}
-T {to} -95 415 0 0 0.15 0.15 {}
-B 5 -122.5 437.5 -117.5 442.5 {name=rst dir=in}
-L 4 -120 440 -100 440 {}
-T {rst} -95 435 0 0 0.15 0.15 {}
-T {@symname} -60 505 0 0 0.2 0.2 {}
-T {@name} -60 -40 0 0 0.2 0.2 {}
-T {k=@k} 20 -40 0 0 0.2 0.2 {}
+B 5 117.5 357.5 122.5 362.5 {name=rst dir=in}
+L 4 100 360 120 360 {}
+T {rst} 95 355 0 1 0.15 0.15 {}
+B 5 117.5 377.5 122.5 382.5 {name=rst_b dir=in}
+L 4 100 380 120 380 {}
+T {rst_b} 95 375 0 1 0.15 0.15 {}
+T {@symname} -60 -45 0 0 0.2 0.2 {}
+T {@name} -60 425 0 0 0.2 0.2 {}
+T {k=@k} 20 425 0 0 0.2 0.2 {}

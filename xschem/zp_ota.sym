@@ -7,10 +7,13 @@ template="name=x1 k=4"
 V {}
 S {}
 E {}
+T {============================================================} -80 -130 0 0 0.15 0.15 {layer=8}
+T {zp_ota.sym  telescopic opamp with SC CMFB} -80 -115 0 0 0.15 0.15 {layer=8}
+T {============================================================} -80 -100 0 0 0.15 0.15 {layer=8}
 L 4 -80 -70 80 -70 {}
-L 4 -80 70 80 70 {}
-L 4 -80 -70 -80 70 {}
-L 4 80 -70 80 70 {}
+L 4 -80 90 80 90 {}
+L 4 -80 -70 -80 90 {}
+L 4 80 -70 80 90 {}
 B 5 -102.5 -52.5 -97.5 -47.5 {name=vdd dir=inout}
 L 7 -100 -50 -80 -50 {}
 T {vdd} -75 -56 0 0 0.15 0.15 {}
@@ -47,6 +50,9 @@ T {ph1} 75 24 0 1 0.15 0.15 {}
 B 5 97.5 47.5 102.5 52.5 {name=ph2 dir=in}
 L 7 100 50 80 50 {}
 T {ph2} 75 44 0 1 0.15 0.15 {}
+B 5 97.5 67.5 102.5 72.5 {name=ph1b dir=in}
+L 7 100 70 80 70 {}
+T {ph1b} 75 64 0 1 0.15 0.15 {}
 T {@symname} -40 -90 0 0 0.2 0.2 {}
-T {@name} -40 74 0 0 0.2 0.2 {}
-T {k=@k} 20 74 0 0 0.2 0.2 {}
+T {@name} -40 94 0 0 0.2 0.2 {}
+T {k=@k} 20 94 0 0 0.2 0.2 {}

@@ -7,10 +7,9 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -100 -20 100 -20 100 620 -100 620 -100 -20 {}
-T {# ==================================================} -100 -110 0 0 0.15 0.15 {layer=8}
-T {#  zp_sumdelay.sym  --  summer and delay with same-sample correction} -100 -95 0 0 0.15 0.15 {layer=8}
-T {# ==================================================} -100 -80 0 0 0.15 0.15 {layer=8}
+T {============================================================} -100 -110 0 0 0.15 0.15 {layer=8}
+T {zp_sumdelay.sym  P-CDS summer and first delay} -100 -95 0 0 0.15 0.15 {layer=8}
+T {============================================================} -100 -80 0 0 0.15 0.15 {layer=8}
 B 5 -122.5 -2.5 -117.5 2.5 {name=vdd dir=inout}
 L 4 -120 0 -100 0 {}
 T {vdd} -95 -5 0 0 0.15 0.15 {}
@@ -23,12 +22,12 @@ T {xp} -95 35 0 0 0.15 0.15 {}
 B 5 -122.5 57.5 -117.5 62.5 {name=xn dir=in}
 L 4 -120 60 -100 60 {}
 T {xn} -95 55 0 0 0.15 0.15 {}
-B 5 117.5 77.5 122.5 82.5 {name=t1p dir=out}
-L 4 100 80 120 80 {}
-T {t1p} 95 75 0 1 0.15 0.15 {}
-B 5 117.5 97.5 122.5 102.5 {name=t1n dir=out}
-L 4 100 100 120 100 {}
-T {t1n} 95 95 0 1 0.15 0.15 {}
+B 5 -122.5 77.5 -117.5 82.5 {name=t1p dir=out}
+L 4 -120 80 -100 80 {}
+T {t1p} -95 75 0 0 0.15 0.15 {}
+B 5 -122.5 97.5 -117.5 102.5 {name=t1n dir=out}
+L 4 -120 100 -100 100 {}
+T {t1n} -95 95 0 0 0.15 0.15 {}
 B 5 -122.5 117.5 -117.5 122.5 {name=t2p dir=in}
 L 4 -120 120 -100 120 {}
 T {t2p} -95 115 0 0 0.15 0.15 {}
@@ -89,14 +88,11 @@ T {e2a} -95 475 0 0 0.15 0.15 {}
 B 5 -122.5 497.5 -117.5 502.5 {name=o2a dir=in}
 L 4 -120 500 -100 500 {}
 T {o2a} -95 495 0 0 0.15 0.15 {}
-B 5 -122.5 517.5 -117.5 522.5 {name=te dir=in}
+B 5 -122.5 517.5 -117.5 522.5 {name=rst dir=in}
 L 4 -120 520 -100 520 {}
-T {te} -95 515 0 0 0.15 0.15 {}
-B 5 -122.5 537.5 -117.5 542.5 {name=to dir=in}
+T {rst} -95 515 0 0 0.15 0.15 {}
+B 5 -122.5 537.5 -117.5 542.5 {name=rst_b dir=in}
 L 4 -120 540 -100 540 {}
-T {to} -95 535 0 0 0.15 0.15 {}
-B 5 -122.5 557.5 -117.5 562.5 {name=rst dir=in}
-L 4 -120 560 -100 560 {}
-T {rst} -95 555 0 0 0.15 0.15 {}
-T {@symname} -60 625 0 0 0.2 0.2 {}
-T {@name} -60 -40 0 0 0.2 0.2 {}
+T {rst_b} -95 535 0 0 0.15 0.15 {}
+T {@symname} -60 -45 0 0 0.2 0.2 {}
+T {@name} -60 565 0 0 0.2 0.2 {}

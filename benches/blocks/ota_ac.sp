@@ -1,112 +1,90 @@
-* zanli-polyphase zp_ota open-loop gain, loop margin and output window
+* zanli-polyphase zp_ota open-loop gain over the swing, GBW, vicm and window
 * ==============================================================================
-* ota_ac.sp  zp_ota k=8 gain, margin and window
+* ota_ac.sp  zp_ota gain, GBW, vicm and output window
 * ==============================================================================
-.param vdd=1.2
-.param k=8
-.param cf={1.2p*k/8}
-.param cs={1.2p*k/8}
-.param cheavy={5p*k/8}
-
+* Run from a folder that holds corner.inc (models, .param vdd, .temp),
+* zp_bias.spice and zp_ota.spice. Two opamps are measured: k = 4 (t3, t4)
+* into 1.4 pF and k = 16 (summer) into 3 pF per side.
+.include corner.inc
+.include zp_bias.spice
+.include zp_ota.spice
+.param outcm=0.6
 
 * ------------------------------------------------------------------------------
-* Supply, bias and boosted CMFB phase
+* Supply and bias
 * ------------------------------------------------------------------------------
 vdd    vdd 0 {vdd}
 vpd    pd 0 0
-vph1   ph1 0 {vdd+0.45}
 xbias  vdd 0 pd vbn vbc vbp vocm vicm bias_ok zp_bias
 
 * ------------------------------------------------------------------------------
-* Loop broken at the outputs
+* Open-loop opamps, inputs at vicm +/- vid/2
 * ------------------------------------------------------------------------------
-* Bench-only: the inductors close the loop at DC and the 1 F capacitors carry
-* the AC test signal. ecm stands in for the SC CMFB at DC, cmfb = vbn + (vcm - vocm).
-xota   vdd 0 inp inn outp outn vocm vbn vbc vbp ph1 0 zp_ota k={k}
-lbp    outp fbp 1k
-lbn    outn fbn 1k
-ctp    fbp tp 1
-ctn    fbn tn 1
-vtest  tp 0 dc 0 ac 0.5
-etest  tn 0 tp 0 -1
-cfp    fbp inn {cf}
-cfn    fbn inp {cf}
-csp    inn vicm {cs}
-csn    inp vicm {cs}
-ldp    inn vicm 1meg
-ldn    inp vicm 1meg
-ccopyp outp 0 {cf*cs/(cf+cs)}
-ccopyn outn 0 {cf*cs/(cf+cs)}
-clp    outp 0 {cheavy}
-cln    outn 0 {cheavy}
-ecm    cme 0 vol = v(vbn) + (v(outp) + v(outn))/2 - v(vocm)
-lcm    cme xota.cmfb 1k
-* open-loop copy, inputs at vicm +/- vid/2
-xol    vdd 0 olip olin olp oln vocm vbn vbc vbp ph1 0 zp_ota k={k}
-vid    vid 0 0
-eolp   olip vicm vid 0 0.5
-eoln   olin vicm vid 0 -0.5
-colp   olp 0 {cheavy}
-coln   oln 0 {cheavy}
-ecmol  cmeol 0 vol = v(vbn) + (v(olp) + v(oln))/2 - v(vocm)
-lcmol  cmeol xol.cmfb 1k
-
-.nodeset v(outp)=0.6 v(outn)=0.6 v(xota.tail)=0.12 v(xota.x1)=0.3 v(xota.x2)=0.3
+* Bench-only: the E source and inductor hold each output common mode at
+* outcm through the CMFB node at DC and are open at AC; CMFB phases idle.
+* The window is where the differential gain of the k = 4 opamp stays above
+* 35 dB, given as the single-ended levels of the two outputs there.
+vid    vid 0 dc 0 ac 1
+eip    ip vicm vid 0 0.5
+ein    in vicm vid 0 -0.5
+xs     vdd 0 ip in sp sn vocm vbn vbc vbp 0 0 0 zp_ota k=4
+csp    sp 0 1.4p
+csn    sn 0 1.4p
+ecms   cms 0 vol='v(vbn) + 10*((v(sp) + v(sn))/2 - {outcm})'
+lcms   cms xs.cmfb 1k
+xl     vdd 0 ip in lp ln vocm vbn vbc vbp 0 0 0 zp_ota k=16
+clp    lp 0 3p
+cln    ln 0 3p
+ecml   cml 0 vol='v(vbn) + 10*((v(lp) + v(ln))/2 - {outcm})'
+lcml   cml xl.cmfb 1k
 
 .option num_threads=1
+.nodeset v(sp)=0.6 v(sn)=0.6 v(lp)=0.6 v(ln)=0.6
 
 .control
 op
-let vcm_err = (v(outp) + v(outn))/2 - v(vocm)
-if abs(vcm_err) > 0.02
-  echo ERROR output common mode off by $&vcm_err V
-  quit 1
-end
+echo vicm_v = $&v(vicm)
+echo vocm_v = $&v(vocm)
+let tail_v = v(xs.tail)
+echo tail_v = $&tail_v
+let supply_ma = -1e3*i(vdd)
+echo supply_ma = $&supply_ma
 
-* loop gain at the full load, then at 1 pF (k=8)
-ac dec 40 10k 20g
-let loop = -(v(outp) - v(outn))/(v(fbp) - v(fbn))
-meas ac loop_db find vdb(loop) at=10k
-meas ac fc_heavy when vdb(loop)=0
-meas ac ph_heavy find vp(loop) when vdb(loop)=0
-alter clp 1e-12
-alter cln 1e-12
-ac dec 40 10k 20g
-let loop = -(v(outp) - v(outn))/(v(fbp) - v(fbn))
-meas ac fc_light when vdb(loop)=0
-meas ac ph_light find vp(loop) when vdb(loop)=0
-
-* open-loop transfer of a second copy
-dc vid -20m 20m 0.1m
-let vod = v(olp) - v(oln)
+* gain over +/- 0.2 V per side around outcm
+dc vid -40m 40m 0.05m
+let vod = v(sp) - v(sn)
 let gain = deriv(vod)
 meas dc a0 find gain when vod=0
 meas dc a_high find gain when vod=0.4
 meas dc a_low find gain when vod=-0.4
-meas dc out_high find v(olp) when vod=0.4
-meas dc out_low find v(oln) when vod=0.4
+meas dc vod_lo find vod when gain=56.2 rise=1
+meas dc vod_hi find vod when gain=56.2 fall=last
+let outcm = 0.6
+let a0_db = db(a0)
+let swing_db = db(min(a_high, a_low))
+let half_swing = min(abs(vod_lo), abs(vod_hi))/2
+let window_high_v = outcm + half_swing
+let window_low_v = outcm - half_swing
+echo a0_db = $&a0_db
+echo a0_swing_db = $&swing_db
+echo window_low_v = $&window_low_v
+echo window_high_v = $&window_high_v
 
-if ac1.loop_db > 0 & ac1.fc_heavy > 0 & ac2.fc_light > 0 & a0 > 0 & a_high > 0 & a_low > 0 & out_high > 0
-  let loop_db = ac1.loop_db
-  let fc_heavy = ac1.fc_heavy
-  let fc_light = ac2.fc_light
-  let pm_heavy = 180 + ac1.ph_heavy*180/pi
-  let pm_light = 180 + ac2.ph_light*180/pi
-  let a0_db = db(a0)
-  let edge_db = db(min(a_high, a_low))
-  let fch = fc_heavy/1e6
-  let fcl = fc_light/1e6
-  echo a0_db = $&a0_db
-  echo a0_window_edge_db = $&edge_db
-  echo window_low_v = $&out_low
-  echo window_high_v = $&out_high
-  echo loop_gain_db = $&loop_db
-  echo fc_heavy_mhz = $&fch
-  echo pm_heavy_deg = $&pm_heavy
-  echo fc_light_mhz = $&fcl
-  echo pm_light_deg = $&pm_light
-else
-  echo ERROR a measure failed
-end
+* unity-gain frequency and phase margin of the open loop
+ac dec 40 100k 10g
+let ols = (v(sp) - v(sn))
+let oll = (v(lp) - v(ln))
+meas ac gbw_k4 when vdb(ols)=0
+meas ac ph_k4 find vp(ols) when vdb(ols)=0
+meas ac gbw_k16 when vdb(oll)=0
+meas ac ph_k16 find vp(oll) when vdb(oll)=0
+let gbw_k4_mhz = gbw_k4/1e6
+let gbw_k16_mhz = gbw_k16/1e6
+let pm_k4_deg = 180 + ph_k4*180/pi
+let pm_k16_deg = 180 + ph_k16*180/pi
+echo gbw_k4_mhz = $&gbw_k4_mhz
+echo gbw_k16_mhz = $&gbw_k16_mhz
+echo open_loop_pm_k4_deg = $&pm_k4_deg
+echo open_loop_pm_k16_deg = $&pm_k16_deg
 .endc
 .end
