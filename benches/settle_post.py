@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# settle_post.py  accumulator step settling of the settle bench run
+# settle_post.py  accumulator step settling and branch reset
 # ==============================================================================
 import os
 import sys
@@ -8,37 +8,95 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 
 from measure import settling, wrdata  # noqa: E402
+from model import coeffs  # noqa: E402
 
+# ------------------------------------------------------------------------------
+# Bench timing
+# ------------------------------------------------------------------------------
 SLOT = 50e-9 / 6
-STEP_SLOT = 200e-9 + SLOT
-FINAL_AT = 250e-9 + 2 * SLOT - 0.2e-9
-READ_EARLY = 0.2e-9
+RISE = 1.05e-9                  # line rise after its clk edge
+FALL = 0.65e-9                  # normal line fall after its clk edge
+ADVANCED_FALL = 0.35e-9
+READ_EARLY = 0.2e-9             # the SFDR record reads 0.2 ns before a dump ends
 TOLERANCE = 1e-3
+
+DUMP_PERIOD = 150e-9            # branch 0 dumps the stepped sample from here
+SAMPLE_END = DUMP_PERIOD + ADVANCED_FALL - 0.05e-9
+
+# correct slot of branch 0: from the start of kc's rise to the record's read
+SLOT_START = DUMP_PERIOD + SLOT + RISE
+SLOT_READ = DUMP_PERIOD + 2 * SLOT + FALL - READ_EARLY
+NEXT_READ = SLOT_READ + 50e-9
+
+# branch and the nodes it samples the step on (bank e samples in even periods)
+BRANCHES = [(0, "y0", "f0"), (1, "y1", "f1"), (2, "y2e", "f2e")]
+
+COLUMNS = ["time", "v(outp)", "v(outn)"] + [
+    f"v(xacc.{node}{side})" for _, y, f in BRANCHES for node in (y, f) for side in "pn"
+]
+
+
+def branch_units():
+    """Tap total of each branch and C_F, in unit cells as drawn."""
+    drawn = {cap.name: cap.units for cap in coeffs.capacitor_set()}
+    taps = [sum(drawn[f"zp_cap_acc_b{p}{k}"] for k in range(5)) for p in range(3)]
+    return taps, drawn["zp_cap_acc_cf"]
+
+
+def decay_tau(time, error, start, end):
+    """Time constant of an error decaying between 30% and 1% of its value at start."""
+    inside = (time >= start) & (time <= end)
+    window_time, window_error = time[inside], np.abs(error[inside])
+    if len(window_time) < 3 or window_error[0] <= 0:
+        raise wrdata.MeasureError("no decay to fit")
+    fit = (window_error < 0.3 * window_error[0]) & (window_error > 0.01 * window_error[0])
+    if fit.sum() < 3:
+        raise wrdata.MeasureError("the error never decays through 30% to 1%")
+    slope = np.polyfit(window_time[fit], np.log(window_error[fit]), 1)[0]
+    if slope >= 0:
+        raise wrdata.MeasureError("the error grows")
+    return -1.0 / slope
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    columns = wrdata.read(folder / "settle.txt", ["time", "v(outp)", "v(outn)"])
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    columns = wrdata.read(folder / "settle.txt", COLUMNS)
     time = columns["time"]
+    wrdata.strictly_rising(time, "settle.txt")
+    if time[-1] < NEXT_READ:
+        raise wrdata.MeasureError(f"the run ends at {time[-1]:.4g} s, before {NEXT_READ:.4g} s")
     output = columns["v(outp)"] - columns["v(outn)"]
-    before = float(np.interp(STEP_SLOT - READ_EARLY, time, output))
-    final = float(np.interp(FINAL_AT, time, output))
+
+    # ---------------------------------------------------------------- step
+    before = float(np.interp(SLOT_START - 0.1e-9, time, output))
+    final = float(np.interp(SLOT_READ, time, output))
     step = final - before
-    if abs(step) < 0.4:
-        raise SystemExit(f"Error: the output stepped {step:.4g} V, not the 0.5 V step")
-    end = STEP_SLOT + SLOT - READ_EARLY
-    residual = float(np.interp(end, time, output)) - final
+    if not 0.4 < step < 0.6:
+        raise wrdata.MeasureError(f"the output stepped {step:.4g} V, not about +0.5 V")
+    found = settling.settle_time(time, output, SLOT_START, SLOT_READ, TOLERANCE * abs(step), final=final)
+    tau = decay_tau(time, output - final, SLOT_START + 0.3e-9, SLOT_READ)
+    history = float(np.interp(NEXT_READ, time, output)) - final
     print(f"step_v = {step:.6g}")
-    print(f"residual_at_slot_end_pct = {100 * residual / abs(step):.6g}")
-    try:
-        found = settling.settle_time(time, output, STEP_SLOT, end, TOLERANCE * abs(step), final=final)
-    except wrdata.MeasureError as error:
-        raise SystemExit(f"Error: the step does not settle to 0.1% within its correct slot ({error})") from None
     print(f"settle_ns = {found * 1e9:.6g}")
+    print(f"correct_tau_ns = {tau * 1e9:.4g}")
+    print(f"next_period_shift_pct = {100 * history / step:.4g}")
+
+    # ---------------------------------------------------------------- reset
+    taps, feedback = branch_units()
+    for branch, y, f in BRANCHES:
+        vy = np.interp(SAMPLE_END, time, columns[f"v(xacc.{y}p)"] - columns[f"v(xacc.{y}n)"])
+        vf = np.interp(SAMPLE_END, time, columns[f"v(xacc.{f}p)"] - columns[f"v(xacc.{f}n)"])
+        # charge left on the y node, as the output error it makes at the dump
+        residual = (taps[branch] + feedback) / feedback * vy - vf
+        print(f"reset_residual_b{branch}_pct = {100 * abs(residual) / step:.4g}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except wrdata.MeasureError as error:
+        raise SystemExit(f"Error: {error}") from None

@@ -7,10 +7,10 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -100 -20 100 -20 100 920 -100 920 -100 -20 {}
 T {# ==================================================} -100 -110 0 0 0.15 0.15 {layer=8}
-T {#  zp_acc.sym  --  time-shared output accumulator with P-CDS} -100 -95 0 0 0.15 0.15 {layer=8}
+T {#  zp_acc.sym  time-shared output accumulator} -100 -95 0 0 0.15 0.15 {layer=8}
 T {# ==================================================} -100 -80 0 0 0.15 0.15 {layer=8}
+P 4 5 -100 -20 100 -20 100 780 -100 780 -100 -20 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=vdd dir=inout}
 L 4 -120 0 -100 0 {}
 T {vdd} -95 -5 0 0 0.15 0.15 {}
@@ -77,71 +77,56 @@ T {p1} -95 395 0 0 0.15 0.15 {}
 B 5 -122.5 417.5 -117.5 422.5 {name=p2 dir=in}
 L 4 -120 420 -100 420 {}
 T {p2} -95 415 0 0 0.15 0.15 {}
-B 5 -122.5 437.5 -117.5 442.5 {name=p2a dir=in}
+B 5 -122.5 437.5 -117.5 442.5 {name=s0 dir=in}
 L 4 -120 440 -100 440 {}
-T {p2a} -95 435 0 0 0.15 0.15 {}
-B 5 -122.5 457.5 -117.5 462.5 {name=s1 dir=in}
+T {s0} -95 435 0 0 0.15 0.15 {}
+B 5 -122.5 457.5 -117.5 462.5 {name=s0a dir=in}
 L 4 -120 460 -100 460 {}
-T {s1} -95 455 0 0 0.15 0.15 {}
-B 5 -122.5 477.5 -117.5 482.5 {name=s1a dir=in}
+T {s0a} -95 455 0 0 0.15 0.15 {}
+B 5 -122.5 477.5 -117.5 482.5 {name=s1 dir=in}
 L 4 -120 480 -100 480 {}
-T {s1a} -95 475 0 0 0.15 0.15 {}
-B 5 -122.5 497.5 -117.5 502.5 {name=e2 dir=in}
+T {s1} -95 475 0 0 0.15 0.15 {}
+B 5 -122.5 497.5 -117.5 502.5 {name=s1a dir=in}
 L 4 -120 500 -100 500 {}
-T {e2} -95 495 0 0 0.15 0.15 {}
-B 5 -122.5 517.5 -117.5 522.5 {name=o2 dir=in}
+T {s1a} -95 495 0 0 0.15 0.15 {}
+B 5 -122.5 517.5 -117.5 522.5 {name=e2 dir=in}
 L 4 -120 520 -100 520 {}
-T {o2} -95 515 0 0 0.15 0.15 {}
-B 5 -122.5 537.5 -117.5 542.5 {name=e2a dir=in}
+T {e2} -95 515 0 0 0.15 0.15 {}
+B 5 -122.5 537.5 -117.5 542.5 {name=o2 dir=in}
 L 4 -120 540 -100 540 {}
-T {e2a} -95 535 0 0 0.15 0.15 {}
-B 5 -122.5 557.5 -117.5 562.5 {name=o2a dir=in}
+T {o2} -95 535 0 0 0.15 0.15 {}
+B 5 -122.5 557.5 -117.5 562.5 {name=e2a dir=in}
 L 4 -120 560 -100 560 {}
-T {o2a} -95 555 0 0 0.15 0.15 {}
-B 5 -122.5 577.5 -117.5 582.5 {name=k0 dir=in}
+T {e2a} -95 555 0 0 0.15 0.15 {}
+B 5 -122.5 577.5 -117.5 582.5 {name=o2a dir=in}
 L 4 -120 580 -100 580 {}
-T {k0} -95 575 0 0 0.15 0.15 {}
-B 5 -122.5 597.5 -117.5 602.5 {name=k1 dir=in}
+T {o2a} -95 575 0 0 0.15 0.15 {}
+B 5 -122.5 597.5 -117.5 602.5 {name=d0 dir=in}
 L 4 -120 600 -100 600 {}
-T {k1} -95 595 0 0 0.15 0.15 {}
-B 5 -122.5 617.5 -117.5 622.5 {name=k2 dir=in}
+T {d0} -95 595 0 0 0.15 0.15 {}
+B 5 -122.5 617.5 -117.5 622.5 {name=d1 dir=in}
 L 4 -120 620 -100 620 {}
-T {k2} -95 615 0 0 0.15 0.15 {}
-B 5 -122.5 637.5 -117.5 642.5 {name=k3 dir=in}
+T {d1} -95 615 0 0 0.15 0.15 {}
+B 5 -122.5 637.5 -117.5 642.5 {name=d2e dir=in}
 L 4 -120 640 -100 640 {}
-T {k3} -95 635 0 0 0.15 0.15 {}
-B 5 -122.5 657.5 -117.5 662.5 {name=k4e dir=in}
+T {d2e} -95 635 0 0 0.15 0.15 {}
+B 5 -122.5 657.5 -117.5 662.5 {name=d2o dir=in}
 L 4 -120 660 -100 660 {}
-T {k4e} -95 655 0 0 0.15 0.15 {}
-B 5 -122.5 677.5 -117.5 682.5 {name=k4o dir=in}
+T {d2o} -95 655 0 0 0.15 0.15 {}
+B 5 -122.5 677.5 -117.5 682.5 {name=kp dir=in}
 L 4 -120 680 -100 680 {}
-T {k4o} -95 675 0 0 0.15 0.15 {}
-B 5 -122.5 697.5 -117.5 702.5 {name=k5e dir=in}
+T {kp} -95 675 0 0 0.15 0.15 {}
+B 5 -122.5 697.5 -117.5 702.5 {name=kpa dir=in}
 L 4 -120 700 -100 700 {}
-T {k5e} -95 695 0 0 0.15 0.15 {}
-B 5 -122.5 717.5 -117.5 722.5 {name=k5o dir=in}
+T {kpa} -95 695 0 0 0.15 0.15 {}
+B 5 -122.5 717.5 -117.5 722.5 {name=kc dir=in}
 L 4 -120 720 -100 720 {}
-T {k5o} -95 715 0 0 0.15 0.15 {}
-B 5 -122.5 737.5 -117.5 742.5 {name=d0 dir=in}
+T {kc} -95 715 0 0 0.15 0.15 {}
+B 5 -122.5 737.5 -117.5 742.5 {name=rst dir=in}
 L 4 -120 740 -100 740 {}
-T {d0} -95 735 0 0 0.15 0.15 {}
-B 5 -122.5 757.5 -117.5 762.5 {name=d1 dir=in}
+T {rst} -95 735 0 0 0.15 0.15 {}
+B 5 -122.5 757.5 -117.5 762.5 {name=rst_b dir=in}
 L 4 -120 760 -100 760 {}
-T {d1} -95 755 0 0 0.15 0.15 {}
-B 5 -122.5 777.5 -117.5 782.5 {name=d2e dir=in}
-L 4 -120 780 -100 780 {}
-T {d2e} -95 775 0 0 0.15 0.15 {}
-B 5 -122.5 797.5 -117.5 802.5 {name=d2o dir=in}
-L 4 -120 800 -100 800 {}
-T {d2o} -95 795 0 0 0.15 0.15 {}
-B 5 -122.5 817.5 -117.5 822.5 {name=kp dir=in}
-L 4 -120 820 -100 820 {}
-T {kp} -95 815 0 0 0.15 0.15 {}
-B 5 -122.5 837.5 -117.5 842.5 {name=kc dir=in}
-L 4 -120 840 -100 840 {}
-T {kc} -95 835 0 0 0.15 0.15 {}
-B 5 -122.5 857.5 -117.5 862.5 {name=rst dir=in}
-L 4 -120 860 -100 860 {}
-T {rst} -95 855 0 0 0.15 0.15 {}
-T {@symname} -60 925 0 0 0.2 0.2 {}
+T {rst_b} -95 755 0 0 0.15 0.15 {}
+T {@symname} -60 785 0 0 0.2 0.2 {}
 T {@name} -60 -40 0 0 0.2 0.2 {}

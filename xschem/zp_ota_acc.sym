@@ -7,6 +7,9 @@ template="name=x1"
 V {}
 S {}
 E {}
+T {# ==================================================} -80 -130 0 0 0.15 0.15 {layer=8}
+T {#  zp_ota_acc.sym  accumulator opamp} -80 -115 0 0 0.15 0.15 {layer=8}
+T {# ==================================================} -80 -100 0 0 0.15 0.15 {layer=8}
 L 4 -80 -70 80 -70 {}
 L 4 -80 70 80 70 {}
 L 4 -80 -70 -80 70 {}

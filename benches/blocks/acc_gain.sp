@@ -1,178 +1,206 @@
-* accumulator: branch gains against the quantised taps
-* ============================================================================
-*  acc_gain.sp  --  zp_acc branch gains on held inputs
-* ============================================================================
-.param vb={vdd+0.45}
+* acc_gain: zp_acc branch gains against the drawn taps
+* ==============================================================================
+* acc_gain.sp  zp_acc branch gains on held random inputs
+* ==============================================================================
+.param vdd=1.2
+.param vline=1.54
+.param tclk0=0
+.param trst=45n
 .option num_threads=1
 .option method=gear reltol=1e-4
 
-* ---------------------------------------------------------------------------
-*  Supplies and bias
-* ---------------------------------------------------------------------------
-Vdd vdd 0 {vdd}
-Xbias vdd 0 pd vbn_bias vbc_bias vbp_bias vocm_bias vicm_bias bias_ok zp_bias
-* Bench-only buffers: the block benches judge the SC blocks, so the bias
-* levels reach them without the charge that the switches return to the lines.
-Evbn  vbn  0 vbn_bias  0 1
-Evbc  vbc  0 vbc_bias  0 1
-Evbp  vbp  0 vbp_bias  0 1
-Evocm vocm 0 vocm_bias 0 1
-Evicm vicm 0 vicm_bias 0 1
+* ------------------------------------------------------------------------------
+* Supply and bias
+* ------------------------------------------------------------------------------
+vdd   vdd 0 {vdd}
+vpd   pd  0 0
+xbias vdd 0 pd vbn_bias vbc_bias vbp_bias vocm_bias vicm_bias bias_ok zp_bias
 
-* ---------------------------------------------------------------------------
-*  Boosted lines and held inputs
-* ---------------------------------------------------------------------------
-Vp1 p1 0 PULSE(0 {vb} 0.3000n 0.1n 0.1n 24.5000n 50.0000n)
-Vp2 p2 0 PULSE(0 {vb} 25.3000n 0.1n 0.1n 24.5000n 50.0000n)
-Vp1a p1a 0 PULSE(0 {vb} 0.3000n 0.1n 0.1n 24.2500n 50.0000n)
-Vp2a p2a 0 PULSE(0 {vb} 25.3000n 0.1n 0.1n 24.2500n 50.0000n)
-Ve1 e1 0 PULSE(0 {vb} 0.3000n 0.1n 0.1n 24.5000n 100.0000n)
-Vo1 o1 0 PULSE(0 {vb} 50.3000n 0.1n 0.1n 24.5000n 100.0000n)
-Ve2 e2 0 PULSE(0 {vb} 25.3000n 0.1n 0.1n 24.5000n 100.0000n)
-Vo2 o2 0 PULSE(0 {vb} 75.3000n 0.1n 0.1n 24.5000n 100.0000n)
-Ve2a e2a 0 PULSE(0 {vb} 25.3000n 0.1n 0.1n 24.2500n 100.0000n)
-Vo2a o2a 0 PULSE(0 {vb} 75.3000n 0.1n 0.1n 24.2500n 100.0000n)
-Vte te 0 PULSE(0 {vb} 0.3000n 0.1n 0.1n 49.5000n 100.0000n)
-Vto to 0 PULSE(0 {vb} 50.3000n 0.1n 0.1n 49.5000n 100.0000n)
-Vs1 s1 0 PULSE(0 {vb} 33.6333n 0.1n 0.1n 16.1667n 50.0000n)
-Vs1a s1a 0 PULSE(0 {vb} 33.6333n 0.1n 0.1n 15.9167n 50.0000n)
-Vk0 k0 0 PULSE(0 {vb} 0.3000n 0.1n 0.1n 7.8333n 50.0000n)
-Vk1 k1 0 PULSE(0 {vb} 8.6333n 0.1n 0.1n 7.8333n 50.0000n)
-Vk2 k2 0 PULSE(0 {vb} 16.9667n 0.1n 0.1n 7.8333n 50.0000n)
-Vk3 k3 0 PULSE(0 {vb} 25.3000n 0.1n 0.1n 7.8333n 50.0000n)
-Vk4e k4e 0 PULSE(0 {vb} 33.6333n 0.1n 0.1n 7.8333n 100.0000n)
-Vk4o k4o 0 PULSE(0 {vb} 83.6333n 0.1n 0.1n 7.8333n 100.0000n)
-Vk5e k5e 0 PULSE(0 {vb} 41.9667n 0.1n 0.1n 7.8333n 100.0000n)
-Vk5o k5o 0 PULSE(0 {vb} 91.9667n 0.1n 0.1n 7.8333n 100.0000n)
-Vd0 d0 0 PULSE(0 {vb} 0.3000n 0.1n 0.1n 16.1667n 50.0000n)
-Vd1 d1 0 PULSE(0 {vb} 16.9667n 0.1n 0.1n 16.1667n 50.0000n)
-Vd2e d2e 0 PULSE(0 {vb} 33.6333n 0.1n 0.1n 16.1667n 100.0000n)
-Vd2o d2o 0 PULSE(0 {vb} 83.6333n 0.1n 0.1n 16.1667n 100.0000n)
-Vkp kp 0 PULSE(0 {vb} 0.3000n 0.1n 0.1n 7.5833n 16.6667n)
-Vkc kc 0 PULSE(0 {vb} 8.6333n 0.1n 0.1n 7.8333n 16.6667n)
-Vrst rst 0 PWL(0 {vb} 44.9n {vb} 45n 0)
-Vpd pd 0 0
-Vxd xd 0 PWL(0 0 58.3333n 0.00000 58.8333n 0.01501 108.3333n 0.01501 108.8333n 0.04483 158.3333n 0.04483 158.8333n -0.02364 208.3333n -0.02364 208.8333n 0.00642 258.3333n 0.00642 258.8333n -0.03416 308.3333n -0.03416 308.8333n 0.00179 358.3333n 0.00179 358.8333n -0.00038 408.3333n -0.00038 408.8333n -0.03593 458.3333n -0.03593 458.8333n -0.02789)
-Exp xsp 0 VOL='0.6+V(xd)'
-Exn xsn 0 VOL='0.6-V(xd)'
-Rxp xsp xp 250
-Rxn xsn xn 250
-Vt1d t1d 0 PWL(0 0 58.3333n 0.00000 58.8333n 0.04767 108.3333n 0.04767 108.8333n -0.05937 158.3333n -0.05937 158.8333n -0.02659 208.3333n -0.02659 208.8333n 0.05946 258.3333n 0.05946 258.8333n -0.04077 308.3333n -0.04077 308.8333n -0.00406 358.3333n -0.00406 358.8333n -0.03030 408.3333n -0.03030 408.8333n -0.01566 458.3333n -0.01566 458.8333n 0.04564)
-Et1p t1sp 0 VOL='0.6+V(t1d)'
-Et1n t1sn 0 VOL='0.6-V(t1d)'
-Rt1p t1sp t1p 250
-Rt1n t1sn t1n 250
-Vt2d t2d 0 PWL(0 0 58.3333n 0.00000 58.8333n 0.03308 108.3333n 0.03308 108.8333n 0.03855 158.3333n 0.03855 158.8333n -0.02942 208.3333n -0.02942 208.8333n 0.03512 258.3333n 0.03512 258.8333n 0.01350 308.3333n 0.01350 308.8333n 0.05006 358.3333n 0.05006 358.8333n -0.05858 408.3333n -0.05858 408.8333n -0.05955 458.3333n -0.05955 458.8333n 0.00117)
-Et2p t2sp 0 VOL='0.6+V(t2d)'
-Et2n t2sn 0 VOL='0.6-V(t2d)'
-Rt2p t2sp t2p 250
-Rt2n t2sn t2n 250
-Vt3d t3d 0 PWL(0 0 58.3333n 0.00000 58.8333n -0.03298 108.3333n -0.03298 108.8333n 0.03565 158.3333n 0.03565 158.8333n -0.00659 208.3333n -0.00659 208.8333n 0.01466 258.3333n 0.01466 258.8333n -0.05473 308.3333n -0.05473 308.8333n 0.01551 358.3333n 0.01551 358.8333n -0.03691 408.3333n -0.03691 408.8333n 0.03961 458.3333n 0.03961 458.8333n 0.04166)
-Et3p t3sp 0 VOL='0.6+V(t3d)'
-Et3n t3sn 0 VOL='0.6-V(t3d)'
-Rt3p t3sp t3p 250
-Rt3n t3sn t3n 250
-Vt4d t4d 0 PWL(0 0 58.3333n 0.00000 58.8333n -0.02398 108.3333n -0.02398 108.8333n -0.00385 158.3333n -0.00385 158.8333n 0.00055 208.3333n 0.00055 208.8333n 0.05868 258.3333n 0.05868 258.8333n -0.05572 308.3333n -0.05572 308.8333n 0.00169 358.3333n 0.00169 358.8333n 0.02304 408.3333n 0.02304 408.8333n -0.04146 458.3333n -0.04146 458.8333n 0.01677)
-Et4p t4sp 0 VOL='0.6+V(t4d)'
-Et4n t4sn 0 VOL='0.6-V(t4d)'
-Rt4p t4sp t4p 250
-Rt4n t4sn t4n 250
+* bench-only buffers, as in the settle bench
+evbn  vbn  0 vbn_bias  0 1
+evbc  vbc  0 vbc_bias  0 1
+evbp  vbp  0 vbp_bias  0 1
+evocm vocm 0 vocm_bias 0 1
+evicm vicm 0 vicm_bias 0 1
 
-* ---------------------------------------------------------------------------
-*  Accumulator and pin load
-* ---------------------------------------------------------------------------
-Xacc vdd 0 pd xp xn t1p t1n t2p t2n t3p t3n t4p t4n outp outn vocm vicm vbn vbc vbp p1 p2 p2a s1 s1a
-+ e2 o2 e2a o2a k0 k1 k2 k3 k4e k4o k5e k5o d0 d1 d2e d2o kp kc rst zp_acc
-Cop outp 0 1p
-Con outn 0 1p
-.nodeset v(outp)=0.6 v(outn)=0.6 v(xacc.opp)=0.6 v(xacc.opn)=0.6
+* ------------------------------------------------------------------------------
+* Phase lines, 50 ohm and 0.1 ns edges
+* ------------------------------------------------------------------------------
+* These sources stand in for zp_clkgen and its boosters until the clock system
+* is rebuilt. Each repeats every two input periods (r=0).
+vp1   p1_src  0 pwl(0 0 {tclk0+1.0500n} 0 {tclk0+1.1500n} {vdd} {tclk0+25.6500n} {vdd} {tclk0+25.7500n} 0 {tclk0+51.0500n} 0 {tclk0+51.1500n} {vdd} {tclk0+75.6500n} {vdd} {tclk0+75.7500n} 0 {tclk0+100.0000n} 0) r=0
+* vp1s holds p1 high with p2 for the first 0.3 ns: with both refresh
+* switches of the CMFB on, the operating point finds its capacitors at the set
+* point instead of floating.
+vp1s  p1_mid  p1_src pwl(0 {vdd} 0.3n {vdd} 0.4n 0)
+rp1   p1_mid  p1 50
+vp2   p2_src  0 pwl(0 {vdd} {tclk0+0.6500n} {vdd} {tclk0+0.7500n} 0 {tclk0+26.0500n} 0 {tclk0+26.1500n} {vdd} {tclk0+50.6500n} {vdd} {tclk0+50.7500n} 0 {tclk0+76.0500n} 0 {tclk0+76.1500n} {vdd} {tclk0+100.0000n} {vdd}) r=0
+rp2   p2_src  p2 50
+ve2   e2_src  0 pwl(0 0 {tclk0+26.0500n} 0 {tclk0+26.1500n} {vline} {tclk0+50.6500n} {vline} {tclk0+50.7500n} 0 {tclk0+100.0000n} 0) r=0
+re2   e2_src  e2 50
+vo2   o2_src  0 pwl(0 {vline} {tclk0+0.6500n} {vline} {tclk0+0.7500n} 0 {tclk0+76.0500n} 0 {tclk0+76.1500n} {vline} {tclk0+100.0000n} {vline}) r=0
+ro2   o2_src  o2 50
+ve2a  e2a_src 0 pwl(0 0 {tclk0+26.0500n} 0 {tclk0+26.1500n} {vline} {tclk0+50.3500n} {vline} {tclk0+50.4500n} 0 {tclk0+100.0000n} 0) r=0
+re2a  e2a_src e2a 50
+vo2a  o2a_src 0 pwl(0 {vline} {tclk0+0.3500n} {vline} {tclk0+0.4500n} 0 {tclk0+76.0500n} 0 {tclk0+76.1500n} {vline} {tclk0+100.0000n} {vline}) r=0
+ro2a  o2a_src o2a 50
+vs0   s0_src  0 pwl(0 {vline} {tclk0+0.6500n} {vline} {tclk0+0.7500n} 0 {tclk0+26.0500n} 0 {tclk0+26.1500n} {vline} {tclk0+50.6500n} {vline} {tclk0+50.7500n} 0 {tclk0+76.0500n} 0 {tclk0+76.1500n} {vline} {tclk0+100.0000n} {vline}) r=0
+rs0   s0_src  s0 50
+vs0a  s0a_src 0 pwl(0 {vline} {tclk0+0.3500n} {vline} {tclk0+0.4500n} 0 {tclk0+26.0500n} 0 {tclk0+26.1500n} {vline} {tclk0+50.3500n} {vline} {tclk0+50.4500n} 0 {tclk0+76.0500n} 0 {tclk0+76.1500n} {vline} {tclk0+100.0000n} {vline}) r=0
+rs0a  s0a_src s0a 50
+vs1   s1_src  0 pwl(0 {vline} {tclk0+0.6500n} {vline} {tclk0+0.7500n} 0 {tclk0+34.3833n} 0 {tclk0+34.4833n} {vline} {tclk0+50.6500n} {vline} {tclk0+50.7500n} 0 {tclk0+84.3833n} 0 {tclk0+84.4833n} {vline} {tclk0+100.0000n} {vline}) r=0
+rs1   s1_src  s1 50
+vs1a  s1a_src 0 pwl(0 {vline} {tclk0+0.3500n} {vline} {tclk0+0.4500n} 0 {tclk0+34.3833n} 0 {tclk0+34.4833n} {vline} {tclk0+50.3500n} {vline} {tclk0+50.4500n} 0 {tclk0+84.3833n} 0 {tclk0+84.4833n} {vline} {tclk0+100.0000n} {vline}) r=0
+rs1a  s1a_src s1a 50
+vd0   d0_src  0 pwl(0 0 {tclk0+1.0500n} 0 {tclk0+1.1500n} {vline} {tclk0+17.3167n} {vline} {tclk0+17.4167n} 0 {tclk0+51.0500n} 0 {tclk0+51.1500n} {vline} {tclk0+67.3167n} {vline} {tclk0+67.4167n} 0 {tclk0+100.0000n} 0) r=0
+rd0   d0_src  d0 50
+vd1   d1_src  0 pwl(0 0 {tclk0+17.7167n} 0 {tclk0+17.8167n} {vline} {tclk0+33.9833n} {vline} {tclk0+34.0833n} 0 {tclk0+67.7167n} 0 {tclk0+67.8167n} {vline} {tclk0+83.9833n} {vline} {tclk0+84.0833n} 0 {tclk0+100.0000n} 0) r=0
+rd1   d1_src  d1 50
+vd2o  d2o_src 0 pwl(0 0 {tclk0+34.3833n} 0 {tclk0+34.4833n} {vline} {tclk0+50.6500n} {vline} {tclk0+50.7500n} 0 {tclk0+100.0000n} 0) r=0
+rd2o  d2o_src d2o 50
+vd2e  d2e_src 0 pwl(0 {vline} {tclk0+0.6500n} {vline} {tclk0+0.7500n} 0 {tclk0+84.3833n} 0 {tclk0+84.4833n} {vline} {tclk0+100.0000n} {vline}) r=0
+rd2e  d2e_src d2e 50
+vkp   kp_src  0 pwl(0 0 {tclk0+1.0500n} 0 {tclk0+1.1500n} {vline} {tclk0+8.9833n} {vline} {tclk0+9.0833n} 0 {tclk0+17.7167n} 0 {tclk0+17.8167n} {vline} {tclk0+25.6500n} {vline} {tclk0+25.7500n} 0 {tclk0+34.3833n} 0 {tclk0+34.4833n} {vline} {tclk0+42.3167n} {vline} {tclk0+42.4167n} 0 {tclk0+51.0500n} 0 {tclk0+51.1500n} {vline} {tclk0+58.9833n} {vline} {tclk0+59.0833n} 0 {tclk0+67.7167n} 0 {tclk0+67.8167n} {vline} {tclk0+75.6500n} {vline} {tclk0+75.7500n} 0 {tclk0+84.3833n} 0 {tclk0+84.4833n} {vline} {tclk0+92.3167n} {vline} {tclk0+92.4167n} 0 {tclk0+100.0000n} 0) r=0
+rkp   kp_src  kp 50
+vkpa  kpa_src 0 pwl(0 0 {tclk0+1.0500n} 0 {tclk0+1.1500n} {vline} {tclk0+8.6833n} {vline} {tclk0+8.7833n} 0 {tclk0+17.7167n} 0 {tclk0+17.8167n} {vline} {tclk0+25.3500n} {vline} {tclk0+25.4500n} 0 {tclk0+34.3833n} 0 {tclk0+34.4833n} {vline} {tclk0+42.0167n} {vline} {tclk0+42.1167n} 0 {tclk0+51.0500n} 0 {tclk0+51.1500n} {vline} {tclk0+58.6833n} {vline} {tclk0+58.7833n} 0 {tclk0+67.7167n} 0 {tclk0+67.8167n} {vline} {tclk0+75.3500n} {vline} {tclk0+75.4500n} 0 {tclk0+84.3833n} 0 {tclk0+84.4833n} {vline} {tclk0+92.0167n} {vline} {tclk0+92.1167n} 0 {tclk0+100.0000n} 0) r=0
+rkpa  kpa_src kpa 50
+vkc   kc_src  0 pwl(0 {vline} {tclk0+0.6500n} {vline} {tclk0+0.7500n} 0 {tclk0+9.3833n} 0 {tclk0+9.4833n} {vline} {tclk0+17.3167n} {vline} {tclk0+17.4167n} 0 {tclk0+26.0500n} 0 {tclk0+26.1500n} {vline} {tclk0+33.9833n} {vline} {tclk0+34.0833n} 0 {tclk0+42.7167n} 0 {tclk0+42.8167n} {vline} {tclk0+50.6500n} {vline} {tclk0+50.7500n} 0 {tclk0+59.3833n} 0 {tclk0+59.4833n} {vline} {tclk0+67.3167n} {vline} {tclk0+67.4167n} 0 {tclk0+76.0500n} 0 {tclk0+76.1500n} {vline} {tclk0+83.9833n} {vline} {tclk0+84.0833n} 0 {tclk0+92.7167n} 0 {tclk0+92.8167n} {vline} {tclk0+100.0000n} {vline}) r=0
+rkc   kc_src  kc 50
+vrst  rst_src  0 pwl(0 {vdd} {trst} {vdd} {trst+0.1n} 0)
+rrst  rst_src  rst 50
+vrstb rstb_src 0 pwl(0 0 {trst} 0 {trst+0.1n} {vdd})
+rrstb rstb_src rst_b 50
 
-* Bench-only DC path for each SC CMFB node, which only capacitors hold: the
-* inductor closes a common-mode loop at the operating point and is open over
-* the run, so every opamp starts at its set point instead of settling for
-* tens of periods.
-Ecmacc cmacc 0 vol='v(vbn) + 10*((v(xacc.opp) + v(xacc.opn))/2 - v(vocm))'
-Lcmacc cmacc xacc.x1.cmfb 1k
+* ------------------------------------------------------------------------------
+* Held inputs, 250 ohm a side, new values with dac_clk in c1 of every period
+* ------------------------------------------------------------------------------
+vxd  xd  0 pwl(0 0 59.38n 0.0000 59.88n -0.0054 109.38n -0.0054 109.88n -0.0530 159.38n -0.0530 159.88n 0.0032 209.38n 0.0032 209.88n -0.0127 259.38n -0.0127 259.88n -0.0600 309.38n -0.0600 309.88n -0.0561 359.38n -0.0561 359.88n 0.0681 409.38n 0.0681 409.88n 0.0272 459.38n 0.0272 459.88n -0.0072 509.38n -0.0072 509.88n 0.0196 559.38n 0.0196 559.88n -0.0321)
+vt1d t1d 0 pwl(0 0 59.38n 0.0000 59.88n -0.0597 109.38n -0.0597 109.88n -0.0626 159.38n -0.0626 159.88n 0.0430 209.38n 0.0430 209.88n 0.0439 259.38n 0.0439 259.88n -0.0693 309.38n -0.0693 309.88n -0.0238 359.38n -0.0238 359.88n -0.0575 409.38n -0.0575 409.88n -0.0045 459.38n -0.0045 459.88n 0.0165 509.38n 0.0165 509.88n 0.0071 559.38n 0.0071 559.88n -0.0512)
+vt2d t2d 0 pwl(0 0 59.38n 0.0000 59.88n 0.0158 109.38n 0.0158 109.88n -0.0046 159.38n -0.0046 159.88n -0.0284 209.38n -0.0284 209.88n 0.0586 259.38n 0.0586 259.88n -0.0583 309.38n -0.0583 309.88n -0.0497 359.38n -0.0497 359.88n -0.0170 409.38n -0.0170 409.88n -0.0337 459.38n -0.0337 459.88n 0.0163 509.38n 0.0163 509.88n 0.0272 559.38n 0.0272 559.88n 0.0285)
+vt3d t3d 0 pwl(0 0 59.38n 0.0000 59.88n -0.0455 109.38n -0.0455 109.88n 0.0345 159.38n 0.0345 159.88n -0.0356 209.38n -0.0356 209.88n 0.0050 259.38n 0.0050 259.88n -0.0390 309.38n -0.0390 309.88n 0.0437 359.38n 0.0437 359.88n -0.0549 409.38n -0.0549 409.88n -0.0097 459.38n -0.0097 459.88n 0.0187 509.38n 0.0187 509.88n 0.0276 559.38n 0.0276 559.88n -0.0566)
+vt4d t4d 0 pwl(0 0 59.38n 0.0000 59.88n -0.0294 109.38n -0.0294 109.88n -0.0075 159.38n -0.0075 159.88n -0.0275 209.38n -0.0275 209.88n -0.0644 259.38n -0.0644 259.88n -0.0358 309.38n -0.0358 309.88n -0.0242 359.38n -0.0242 359.88n 0.0105 409.38n 0.0105 409.88n -0.0603 459.38n -0.0603 459.88n 0.0603 509.38n 0.0603 509.88n -0.0422 559.38n -0.0422 559.88n 0.0041)
+exp  xsp  0 vol='0.6 + v(xd)'
+exn  xsn  0 vol='0.6 - v(xd)'
+et1p t1sp 0 vol='0.6 + v(t1d)'
+et1n t1sn 0 vol='0.6 - v(t1d)'
+et2p t2sp 0 vol='0.6 + v(t2d)'
+et2n t2sn 0 vol='0.6 - v(t2d)'
+et3p t3sp 0 vol='0.6 + v(t3d)'
+et3n t3sn 0 vol='0.6 - v(t3d)'
+et4p t4sp 0 vol='0.6 + v(t4d)'
+et4n t4sn 0 vol='0.6 - v(t4d)'
+rxp  xsp  xp  250
+rxn  xsn  xn  250
+rt1p t1sp t1p 250
+rt1n t1sn t1n 250
+rt2p t2sp t2p 250
+rt2n t2sn t2n 250
+rt3p t3sp t3p 250
+rt3n t3sn t3n 250
+rt4p t4sp t4p 250
+rt4n t4sn t4n 250
+
+* ------------------------------------------------------------------------------
+* Accumulator and pin load
+* ------------------------------------------------------------------------------
+xacc vdd 0 pd xp xn t1p t1n t2p t2n t3p t3n t4p t4n outp outn vocm vicm vbn vbc vbp p1 p2
++ s0 s0a s1 s1a e2 o2 e2a o2a d0 d1 d2e d2o kp kpa kc rst rst_b zp_acc
+cop outp 0 1p
+con outn 0 1p
+
 .save v(outp) v(outn)
 
 .control
-set periods = 10
-tran 0.05n 550n
-let dout = v(outp)-v(outn)
+tran 0.05n 651n
+rusage time traniter tranpoints
+let dout = v(outp) - v(outn)
 linearize dout
 let dt = 0.05n
-if length(dout) < floor(($periods+1)*50n/dt)
-  echo "acc_gain: transient ended early"
+if length(dout) < floor(650n/dt)
+  echo "Error: the transient ended early"
   quit 1
 end
-let e0 = vector(10)*0
-let e0[0] = 0.000000e+00
-let e0[1] = 1.019735e-01
-let e0[2] = 2.538107e-02
-let e0[3] = -9.260945e-02
-let e0[4] = 1.469855e-01
-let e0[5] = -5.429625e-02
-let e0[6] = 1.006368e-01
-let e0[7] = -1.696514e-01
-let e0[8] = -1.123768e-01
-let e0[9] = 7.914925e-02
-let e1 = vector(10)*0
-let e1[0] = 0.000000e+00
-let e1[1] = 1.262589e-01
-let e1[2] = -3.638498e-02
-let e1[3] = -9.498443e-02
-let e1[4] = 1.616984e-01
-let e1[5] = -7.331460e-02
-let e1[6] = 6.910010e-02
-let e1[7] = -1.501238e-01
-let e1[8] = -1.053613e-01
-let e1[9] = 9.284433e-02
-let e2 = vector(10)*0
-let e2[0] = 0.000000e+00
-let e2[1] = 1.291131e-01
-let e2[2] = -8.756502e-02
-let e2[3] = -8.945661e-02
-let e2[4] = 1.618721e-01
-let e2[5] = -1.053712e-01
-let e2[6] = 2.823982e-02
-let e2[7] = -1.188688e-01
-let e2[8] = -7.447582e-02
-let e2[9] = 1.060389e-01
 
-let step = 8.333333n
-let first = 2
+* inputs of each period (per side) and the drawn taps, b'[p][k] = units/C_F;
+* negative values sit in parentheses, or compose reads them as subtractions
+compose dx  values 0 (-0.0054) (-0.0530) 0.0032 (-0.0127) (-0.0600) (-0.0561) 0.0681 0.0272 (-0.0072) 0.0196 (-0.0321)
+compose dt1 values 0 (-0.0597) (-0.0626) 0.0430 0.0439 (-0.0693) (-0.0238) (-0.0575) (-0.0045) 0.0165 0.0071 (-0.0512)
+compose dt2 values 0 0.0158 (-0.0046) (-0.0284) 0.0586 (-0.0583) (-0.0497) (-0.0170) (-0.0337) 0.0163 0.0272 0.0285
+compose dt3 values 0 (-0.0455) 0.0345 (-0.0356) 0.0050 (-0.0390) 0.0437 (-0.0549) (-0.0097) 0.0187 0.0276 (-0.0566)
+compose dt4 values 0 (-0.0294) (-0.0075) (-0.0275) (-0.0644) (-0.0358) (-0.0242) 0.0105 (-0.0603) 0.0603 (-0.0422) 0.0041
+compose q0 values 0.0132671 0.5920329 0.9652957 0.2818284 0.0029664
+compose q1 values 0.0589303 0.9047505 0.7162945 0.1466838 (-0.0107744)
+compose q2 values 0.1548840 1.1459023 0.3321564 0.1231165 (-0.0283254)
+
+* ideal output of each branch for the inputs of each period
+let e0 = 2*(q0[0]*dx + q0[1]*dt1 + q0[2]*dt2 + q0[3]*dt3 + q0[4]*dt4)
+let e1 = 2*(q1[0]*dx + q1[1]*dt1 + q1[2]*dt2 + q1[3]*dt3 + q1[4]*dt4)
+let e2 = 2*(q2[0]*dx + q2[1]*dt1 + q2[2]*dt2 + q2[3]*dt3 + q2[4]*dt4)
+
+* Each dump is read 0.2 ns before its correct slot ends and fitted as
+* y = gain*e + k*(e_prev - e): the second term is the history of the slot
+* before, common to all branches, which would otherwise bias the gains.
+let step = 50n/6
+let first = 1
+let last = 11
 let gains = vector(4)*0
-let p = 0
-while p < 3
-  let num = 0
-  let den = 0
+let g = 0
+while g < 4
+  let p = g
+  if g = 3
+    let p = 2
+  end
+  let see = 0
+  let seh = 0
+  let shh = 0
+  let sye = 0
+  let syh = 0
   let m = first
-  while m < $periods
-    let index = floor(((m+1)*50n + (2*p+2)*step - 0.2n)/dt + 0.5)
-    let y = dout[index]
-    if p = 0
-      let e = e0[m]
+  while m < last
+    let bank = m - 2*floor(m/2)
+    let keep = 1
+    if g = 2 & bank = 1
+      let keep = 0
     end
-    if p = 1
-      let e = e1[m]
+    if g = 3 & bank = 0
+      let keep = 0
     end
-    if p = 2
-      let e = e2[m]
+    if keep = 1
+      if p = 0
+        let e = e0[m]
+        let h = e2[m-1] - e
+      end
+      if p = 1
+        let e = e1[m]
+        let h = e0[m] - e
+      end
+      if p = 2
+        let e = e2[m]
+        let h = e1[m] - e
+      end
+      let index = floor(((m+1)*50n + (2*p+2)*step + 0.45n)/dt + 0.5)
+      let y = dout[index]
+      let see = see + e*e
+      let seh = seh + e*h
+      let shh = shh + h*h
+      let sye = sye + y*e
+      let syh = syh + y*h
     end
-    let num = num + y*e
-    let den = den + e*e
     let m = m + 1
   end
-  let gains[p] = num/den
-  let p = p + 1
+  let gains[g] = (sye*shh - syh*seh)/(see*shh - seh*seh)
+  let g = g + 1
 end
+
 let acc_gain0_err = gains[0] - 1
 let acc_gain1_err = gains[1] - 1
-let acc_gain2_err = gains[2] - 1
-let acc_gain_spread = vecmax(gains[0,2]) - vecmin(gains[0,2])
-print acc_gain0_err
-print acc_gain1_err
-print acc_gain2_err
-print acc_gain_spread
+let acc_gain2e_err = gains[2] - 1
+let acc_gain2o_err = gains[3] - 1
+let acc_gain_spread = vecmax(gains) - vecmin(gains)
+echo acc_gain0_err = $&acc_gain0_err
+echo acc_gain1_err = $&acc_gain1_err
+echo acc_gain2e_err = $&acc_gain2e_err
+echo acc_gain2o_err = $&acc_gain2o_err
+echo acc_gain_spread = $&acc_gain_spread
 .endc
 .end
