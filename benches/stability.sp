@@ -5,10 +5,15 @@
 * Each loop copies its stage's switches and capacitors in one state, with the
 * switches on a DC gate of 1.54 V, and breaks the loop at the opamp output with
 * a series voltage source and a shunt current source (Tian's two injections).
-* Bench-only 1 Gohm resistors give the floating summing nodes a DC path, and a
-* bench-only servo on each CMFB node stands in for the switched CMFB at DC; both
+* Bench-only 1 Gohm resistors give the floating summing nodes a DC path; they
 * are open above a few kHz. The bias lines are held by 1 uF, so the loops share
 * one zp_bias without coupling through it.
+*
+* The differential loops hold both CMFB phases high with ph1b low: the CMFB
+* node then sits on vbn through its refresh switches and the refresh capacitors
+* hang from the outputs to vbn. For a differential signal the CMFB node is a
+* common-mode point, so this is the same load, and it gives the node the DC
+* level that the switched CMFB keeps in steady state.
 .param vdd=1.2
 .param von=1.54
 .param unit=38.3f
@@ -49,12 +54,6 @@ xm a on b vss sg13_lv_nmos w={w} l=0.13u ng={max(1,floor(w/3u))}
 r a ref 1g
 .ends
 
-* DC servo of a CMFB node: output common mode to vocm, open above a few Hz
-.subckt servo cmfb outp outn vocm vbn
-bs s 0 v = v(vbn) + 20*((v(outp) + v(outn))/2 - v(vocm))
-r s cmfb 10g
-.ends
-
 * Tian injection: driving node x, loaded node y; sign +1 or -1 for the n side
 .subckt inject x y sign=1
 vt x y dc 0 ac {sign*ivinj}
@@ -68,6 +67,45 @@ xc a b unitcap n={n}
 xb b vicm on vss onsw w=4u
 .ends
 
+
+* ------------------------------------------------------------------------------
+* Opamp copies with the CMFB node split
+* ------------------------------------------------------------------------------
+* Each copy holds its cell's devices with the tail-half gate brought out as cmg
+* and the CMFB sense node as cmfb; tests/test_stability_copies.py checks that,
+* joined again, the copy is the cell. The common-mode loop breaks between them.
+.subckt zp_ota_acc_probe vdd vss inp inn outp outn vocm vbn vbc vbp ph1 ph2 cmfb cmg
+XM1 x1 inp tail vss sg13_lv_nmos w=320u l=0.13u ng=40 m=1
+XM2 x2 inn tail vss sg13_lv_nmos w=320u l=0.13u ng=40 m=1
+XM3 outn vbc x1 vss sg13_lv_nmos w=640u l=0.5u ng=80 m=1
+XM4 outp vbc x2 vss sg13_lv_nmos w=640u l=0.5u ng=80 m=1
+XM5 outn vbp vdd vdd sg13_lv_pmos w=1800u l=2u ng=180 m=1
+XM6 outp vbp vdd vdd sg13_lv_pmos w=1800u l=2u ng=180 m=1
+XM7 tail vbn vss vss sg13_lv_nmos w=2000u l=0.5u ng=200 m=1
+XM8 tail cmg vss vss sg13_lv_nmos w=400u l=0.5u ng=40 m=1
+XM9 sp ph1 vocm vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XM10 sp ph2 vocm vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+XM11 sp ph2 outp vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XM12 sp ph1 outp vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+XM13 sn ph1 vocm vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XM14 sn ph2 vocm vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+XM15 sn ph2 outn vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XM16 sn ph1 outn vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+XM17 bp ph1 vbn vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XM18 bp ph2 cmfb vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XM19 bn ph1 vbn vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XM20 bn ph2 cmfb vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XC1 outp cmfb cap_cmim w=12u l=12u m=1
+XC2 outn cmfb cap_cmim w=12u l=12u m=1
+XC3 sp bp cap_cmim w=12u l=12u m=1
+XC4 sn bn cap_cmim w=12u l=12u m=1
+.ends
+
+* DC servo of a split CMFB node: output common mode to vocm, open above a few Hz
+.subckt servo cmfb outp outn vocm vbn
+bs s 0 v = v(vbn) + 20*((v(outp) + v(outn))/2 - v(vocm))
+r s cmfb 10g
+.ends
 
 * ------------------------------------------------------------------------------
 * Networks of the summer and delay stages, set A, both sides
@@ -203,7 +241,7 @@ xan   tn vicm on vss tapload n=4.4 w=2u
 * ------------------------------------------------------------------------------
 * differential injection: +1 on the p side, -1 on the n side
 .subckt loop_sd_predict vdd vss vbn vbc vbp vocm vicm on hi lo
-xop   vdd vss gn gp xp xn vocm vbn vbc vbp hi lo on zp_ota k=16
+xop   vdd vss gn gp xp xn vocm vbn vbc vbp hi hi lo zp_ota k=16
 vtp   xp yp dc 0 ac {ivinj}
 vtn   xn yn dc 0 ac {-ivinj}
 itp   0 xp dc 0 ac {iiinj}
@@ -211,11 +249,10 @@ itn   0 xn dc 0 ac {-iiinj}
 xnet  yp yn gp gn vicm on vss net_sd_predict
 xwp   xp vss cparasitic c=70f
 xwn   xn vss cparasitic c=70f
-xsrv  xop.cmfb xp xn vocm vbn servo
 .ends
 
 .subckt loop_sd_correct vdd vss vbn vbc vbp vocm vicm on hi lo
-xop   vdd vss gn gp xp xn vocm vbn vbc vbp lo hi lo zp_ota k=16
+xop   vdd vss gn gp xp xn vocm vbn vbc vbp hi hi lo zp_ota k=16
 vtp   xp yp dc 0 ac {ivinj}
 vtn   xn yn dc 0 ac {-ivinj}
 itp   0 xp dc 0 ac {iiinj}
@@ -224,11 +261,10 @@ xnet  yp yn gp gn vicm on vss net_sd_correct
 xload xp xn vicm on vss load_t1
 xwp   xp vss cparasitic c=70f
 xwn   xn vss cparasitic c=70f
-xsrv  xop.cmfb xp xn vocm vbn servo
 .ends
 
 .subckt loop_adb4_predict vdd vss vbn vbc vbp vocm vicm on hi lo
-xop   vdd vss gn gp xp xn vocm vbn vbc vbp hi lo on zp_ota k=4
+xop   vdd vss gn gp xp xn vocm vbn vbc vbp hi hi lo zp_ota k=4
 vtp   xp yp dc 0 ac {ivinj}
 vtn   xn yn dc 0 ac {-ivinj}
 itp   0 xp dc 0 ac {iiinj}
@@ -236,11 +272,10 @@ itn   0 xn dc 0 ac {-iiinj}
 xnet  yp yn gp gn vicm on vss net_adb_predict
 xwp   xp vss cparasitic c=50f
 xwn   xn vss cparasitic c=50f
-xsrv  xop.cmfb xp xn vocm vbn servo
 .ends
 
 .subckt loop_adb4_correct vdd vss vbn vbc vbp vocm vicm on hi lo
-xop   vdd vss gn gp xp xn vocm vbn vbc vbp lo hi lo zp_ota k=4
+xop   vdd vss gn gp xp xn vocm vbn vbc vbp hi hi lo zp_ota k=4
 vtp   xp yp dc 0 ac {ivinj}
 vtn   xn yn dc 0 ac {-ivinj}
 itp   0 xp dc 0 ac {iiinj}
@@ -249,11 +284,10 @@ xnet  yp yn gp gn vicm on vss net_adb_correct
 xload xp xn vicm on vss load_t2
 xwp   xp vss cparasitic c=50f
 xwn   xn vss cparasitic c=50f
-xsrv  xop.cmfb xp xn vocm vbn servo
 .ends
 
 .subckt loop_adb2_predict vdd vss vbn vbc vbp vocm vicm on hi lo
-xop   vdd vss gn gp xp xn vocm vbn vbc vbp hi lo on zp_ota k=2
+xop   vdd vss gn gp xp xn vocm vbn vbc vbp hi hi lo zp_ota k=2
 vtp   xp yp dc 0 ac {ivinj}
 vtn   xn yn dc 0 ac {-ivinj}
 itp   0 xp dc 0 ac {iiinj}
@@ -261,11 +295,10 @@ itn   0 xn dc 0 ac {-iiinj}
 xnet  yp yn gp gn vicm on vss net_adb_predict
 xwp   xp vss cparasitic c=50f
 xwn   xn vss cparasitic c=50f
-xsrv  xop.cmfb xp xn vocm vbn servo
 .ends
 
 .subckt loop_adb2_correct vdd vss vbn vbc vbp vocm vicm on hi lo
-xop   vdd vss gn gp xp xn vocm vbn vbc vbp lo hi lo zp_ota k=2
+xop   vdd vss gn gp xp xn vocm vbn vbc vbp hi hi lo zp_ota k=2
 vtp   xp yp dc 0 ac {ivinj}
 vtn   xn yn dc 0 ac {-ivinj}
 itp   0 xp dc 0 ac {iiinj}
@@ -274,12 +307,11 @@ xnet  yp yn gp gn vicm on vss net_adb_correct
 xload xp xn vicm on vss load_t3
 xwp   xp vss cparasitic c=50f
 xwn   xn vss cparasitic c=50f
-xsrv  xop.cmfb xp xn vocm vbn servo
 .ends
 
 * common-mode injection, in phase on both sides, correct state with its load
 .subckt loop_cm_sd vdd vss vbn vbc vbp vocm vicm on hi lo
-xop   vdd vss gn gp xp xn vocm vbn vbc vbp lo hi lo zp_ota k=16
+xop   vdd vss gn gp xp xn vocm vbn vbc vbp hi hi lo zp_ota k=16
 vtp   xp yp dc 0 ac {ivinj}
 vtn   xn yn dc 0 ac {ivinj}
 itp   0 xp dc 0 ac {iiinj}
@@ -288,11 +320,10 @@ xnet  yp yn gp gn vicm on vss net_sd_correct
 xload xp xn vicm on vss load_t1
 xwp   xp vss cparasitic c=70f
 xwn   xn vss cparasitic c=70f
-xsrv  xop.cmfb xp xn vocm vbn servo
 .ends
 
 .subckt loop_cm_adb4 vdd vss vbn vbc vbp vocm vicm on hi lo
-xop   vdd vss gn gp xp xn vocm vbn vbc vbp lo hi lo zp_ota k=4
+xop   vdd vss gn gp xp xn vocm vbn vbc vbp hi hi lo zp_ota k=4
 vtp   xp yp dc 0 ac {ivinj}
 vtn   xn yn dc 0 ac {ivinj}
 itp   0 xp dc 0 ac {iiinj}
@@ -301,11 +332,10 @@ xnet  yp yn gp gn vicm on vss net_adb_correct
 xload xp xn vicm on vss load_t2
 xwp   xp vss cparasitic c=50f
 xwn   xn vss cparasitic c=50f
-xsrv  xop.cmfb xp xn vocm vbn servo
 .ends
 
 .subckt loop_cm_adb2 vdd vss vbn vbc vbp vocm vicm on hi lo
-xop   vdd vss gn gp xp xn vocm vbn vbc vbp lo hi lo zp_ota k=2
+xop   vdd vss gn gp xp xn vocm vbn vbc vbp hi hi lo zp_ota k=2
 vtp   xp yp dc 0 ac {ivinj}
 vtn   xn yn dc 0 ac {ivinj}
 itp   0 xp dc 0 ac {iiinj}
@@ -314,10 +344,111 @@ xnet  yp yn gp gn vicm on vss net_adb_correct
 xload xp xn vicm on vss load_t3
 xwp   xp vss cparasitic c=50f
 xwn   xn vss cparasitic c=50f
-xsrv  xop.cmfb xp xn vocm vbn servo
 .ends
 
-*@ACC@
+* accumulator, branch 0: predict in c0 through its own capacitors, correct in c1
+.subckt net_acc_predict yp yn vgp vgn vicm on vss
+xfp   yp fp on vss onsw w=20u
+xfn   yn fn on vss onsw w=20u
+xcfp  fp bp unitcap n=30
+xcfn  fn bn unitcap n=30
+xtop  tp tn on vss onsw w=20u
+xtap  tp bp unitcap n=55.7
+xtan  tn bn unitcap n=55.7
+xyp   bp sp on vss onsw w=12u
+xyn   bn sn on vss onsw w=12u
+xkp   sp vgp on vss onsw w=8u
+xkn   sn vgn on vss onsw w=8u
+xcep  ep vgp unitcap n=12
+xcen  en vgn unitcap n=12
+xep   ep vicm on vss onsw w=8u
+xen   en vicm on vss onsw w=8u
+xwb1  bp vss cparasitic c=15f
+xwb2  bn vss cparasitic c=15f
+xws1  sp vss cparasitic c=20f
+xws2  sn vss cparasitic c=20f
+xwg1  vgp vss cparasitic c=10f
+xwg2  vgn vss cparasitic c=10f
+xd1   vgp vicm dcpath
+xd2   vgn vicm dcpath
+xd3   tp vicm dcpath
+xd4   tn vicm dcpath
+.ends
+
+.subckt net_acc_correct yp yn vgp vgn vicm on vss
+xfp   yp fp on vss onsw w=20u
+xfn   yn fn on vss onsw w=20u
+xcfp  fp bp unitcap n=30
+xcfn  fn bn unitcap n=30
+xtop  tp tn on vss onsw w=20u
+xtap  tp bp unitcap n=55.7
+xtan  tn bn unitcap n=55.7
+xyp   bp sp on vss onsw w=12u
+xyn   bn sn on vss onsw w=12u
+xkp   sp ep on vss onsw w=12u
+xkn   sn en on vss onsw w=12u
+xcep  ep vgp unitcap n=12
+xcen  en vgn unitcap n=12
+xwb1  bp vss cparasitic c=15f
+xwb2  bn vss cparasitic c=15f
+xws1  sp vss cparasitic c=20f
+xws2  sn vss cparasitic c=20f
+xwg1  vgp vss cparasitic c=10f
+xwg2  vgn vss cparasitic c=10f
+xd1   vgp vicm dcpath
+xd2   vgn vicm dcpath
+xd3   tp vicm dcpath
+xd4   tn vicm dcpath
+xd5   sp vicm dcpath
+xd6   sn vicm dcpath
+.ends
+
+* output pins in the correct slot: kc switch into 1 pF
+.subckt load_pins xp xn on vss
+xsp   xp pp on vss onsw w=30u
+xsn   xn pn on vss onsw w=30u
+cpp   pp 0 1p
+cpn   pn 0 1p
+xwp   pp vss cparasitic c=20f
+xwn   pn vss cparasitic c=20f
+.ends
+
+.subckt loop_acc_predict vdd vss vbn vbc vbp vocm vicm on hi lo
+xop   vdd vss gn gp xp xn vocm vbn vbc vbp hi lo cm cm zp_ota_acc_probe
+vtp   xp yp dc 0 ac {ivinj}
+vtn   xn yn dc 0 ac {-ivinj}
+itp   0 xp dc 0 ac {iiinj}
+itn   0 xn dc 0 ac {-iiinj}
+xnet  yp yn gp gn vicm on vss net_acc_predict
+xwp   xp vss cparasitic c=30f
+xwn   xn vss cparasitic c=30f
+xsrv  cm xp xn vocm vbn servo
+.ends
+
+.subckt loop_acc_correct vdd vss vbn vbc vbp vocm vicm on hi lo
+xop   vdd vss gn gp xp xn vocm vbn vbc vbp hi lo cm cm zp_ota_acc_probe
+vtp   xp yp dc 0 ac {ivinj}
+vtn   xn yn dc 0 ac {-ivinj}
+itp   0 xp dc 0 ac {iiinj}
+itn   0 xn dc 0 ac {-iiinj}
+xnet  yp yn gp gn vicm on vss net_acc_correct
+xload xp xn on vss load_pins
+xwp   xp vss cparasitic c=30f
+xwn   xn vss cparasitic c=30f
+xsrv  cm xp xn vocm vbn servo
+.ends
+
+* common-mode loop of the accumulator opamp, broken between its CMFB sense node and the tail-half gate
+.subckt loop_cm_acc vdd vss vbn vbc vbp vocm vicm on hi lo
+xop   vdd vss gn gp op om vocm vbn vbc vbp hi lo xp yp zp_ota_acc_probe
+vtp   xp yp dc 0 ac {ivinj}
+itp   0 xp dc 0 ac {iiinj}
+xnet  op om gp gn vicm on vss net_acc_correct
+xload op om on vss load_pins
+xwp   op vss cparasitic c=30f
+xwn   om vss cparasitic c=30f
+xsrv  xp op om vocm vbn servo
+.ends
 
 * ------------------------------------------------------------------------------
 * Loop instances
@@ -331,19 +462,28 @@ xadb2_correct vdd vss vbn vbc vbp vocm vicm on hi lo loop_adb2_correct
 xcm_sd        vdd vss vbn vbc vbp vocm vicm on hi lo loop_cm_sd
 xcm_adb4      vdd vss vbn vbc vbp vocm vicm on hi lo loop_cm_adb4
 xcm_adb2      vdd vss vbn vbc vbp vocm vicm on hi lo loop_cm_adb2
-*@ACCINST@
+xacc_predict  vdd vss vbn vbc vbp vocm vicm on hi lo loop_acc_predict
+xacc_correct  vdd vss vbn vbc vbp vocm vicm on hi lo loop_acc_correct
+xcm_acc       vdd vss vbn vbc vbp vocm vicm on hi lo loop_cm_acc
 
 .control
 set wr_singlescale
 set wr_vecnames
-set loops = ( sd_predict sd_correct adb4_predict adb4_correct adb2_predict adb2_correct )
+set loops = ( sd_predict sd_correct adb4_predict adb4_correct adb2_predict adb2_correct acc_predict acc_correct )
 set cmloops = ( cm_sd cm_adb4 cm_adb2 )
+set splitloops = ( cm_acc )
 
 * operating point: every output common mode within 20 mV of vocm
 op
 let worst_cm = 0
 foreach loop $loops $cmloops
   let cm = (v(x{$loop}.xp) + v(x{$loop}.xn))/2 - v(vocm)
+  if abs(cm) > abs(worst_cm)
+    let worst_cm = cm
+  end
+end
+foreach loop $splitloops
+  let cm = (v(x{$loop}.op) + v(x{$loop}.om))/2 - v(vocm)
   if abs(cm) > abs(worst_cm)
     let worst_cm = cm
   end
@@ -392,6 +532,19 @@ foreach run v i
     let vg_im = imag(vg)
     let vy_re = real(vy)
     let vy_im = imag(vy)
+    wrdata {$loop}_{$run}.txt vx_re vx_im ix_re ix_im vg_re vg_im vy_re vy_im
+  end
+  foreach loop $splitloops
+    let vx = v(x{$loop}.xp)
+    let ix = i(v.x{$loop}.vtp)
+    let vx_re = real(vx)
+    let vx_im = imag(vx)
+    let ix_re = real(ix)
+    let ix_im = imag(ix)
+    let vg_re = real(v(x{$loop}.yp))
+    let vg_im = imag(v(x{$loop}.yp))
+    let vy_re = vx_re
+    let vy_im = vx_im
     wrdata {$loop}_{$run}.txt vx_re vx_im ix_re ix_im vg_re vg_im vy_re vy_im
   end
 end

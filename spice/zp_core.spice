@@ -15,7 +15,30 @@ xvbst  vdd vss pd vbn vboost zp_vboost
 * ------------------------------------------------------------------------------
 * Clock generator and line boosters
 * ------------------------------------------------------------------------------
-*@CLOCK@
+* zp_clkgen drives each booster with an active-low logic line; l_p2_b is both
+* the p2 logic and the s0 booster's input. k is each line's switch gate width
+* in units of 10 um, since the boosted level depends on CB against the load.
+xclk   vdd vss clk pd bias_ok dl_rst p1 p2 dac_clk rst rst_b
++      l_p1a_b l_e1_b l_o1_b l_e2_b l_o2_b l_e2a_b l_o2a_b l_p2_b l_s0a_b l_s1_b l_s1a_b
++      l_d0_b l_d1_b l_d2o_b l_d2e_b l_kp_b l_kpa_b l_kc_b zp_clkgen
+xbp1a  vdd vss l_p1a_b vboost p1a zp_boost k=5
+xbe1   vdd vss l_e1_b  vboost e1  zp_boost k=10
+xbo1   vdd vss l_o1_b  vboost o1  zp_boost k=10
+xbe2   vdd vss l_e2_b  vboost e2  zp_boost k=24.5
+xbo2   vdd vss l_o2_b  vboost o2  zp_boost k=24.5
+xbe2a  vdd vss l_e2a_b vboost e2a zp_boost k=7
+xbo2a  vdd vss l_o2a_b vboost o2a zp_boost k=7
+xbs0   vdd vss l_p2_b  vboost s0  zp_boost k=6
+xbs0a  vdd vss l_s0a_b vboost s0a zp_boost k=2.4
+xbs1   vdd vss l_s1_b  vboost s1  zp_boost k=5.5
+xbs1a  vdd vss l_s1a_b vboost s1a zp_boost k=2.4
+xbd0   vdd vss l_d0_b  vboost d0  zp_boost k=8.4
+xbd1   vdd vss l_d1_b  vboost d1  zp_boost k=8.4
+xbd2o  vdd vss l_d2o_b vboost d2o zp_boost k=8.4
+xbd2e  vdd vss l_d2e_b vboost d2e zp_boost k=8.4
+xbkp   vdd vss l_kp_b  vboost kp  zp_boost k=1.6
+xbkpa  vdd vss l_kpa_b vboost kpa zp_boost k=1.6
+xbkc   vdd vss l_kc_b  vboost kc  zp_boost k=8.4
 
 * ------------------------------------------------------------------------------
 * Signal path
@@ -45,5 +68,9 @@ xwt4p  t4p vss cparasitic c=30f
 xwt4n  t4n vss cparasitic c=30f
 xwinp  inp vss cparasitic c=40f
 xwinn  inn vss cparasitic c=40f
+
+* clk runs from the pin across the macro to zp_clkgen's first gate
+xwclk  clk vss cparasitic c=50f
+xwpd   pd vss cparasitic c=20f
 
 .ends zp_core

@@ -239,7 +239,7 @@ PROBE_LINE = "OSDI(debug) n.xsoaprobe.nsg13_lv_nmos: PSP103VA: Vgs=1.70241 has e
 
 
 def test_soa_count_excludes_the_probe():
-    text = (PROBE_LINE * 3 + "Circuit: x\n"
+    text = (PROBE_LINE.replace("Vgs=1.7", "Vgs=3.7") * 5 + "Initial Transient Solution\n" + PROBE_LINE * 3 + "Circuit: x\n"
             + "OSDI(debug) n.xdut.xb1.xmp.nsg13_lv_pmos: PSP103VA: Vgb=1.607 has exceeded Vgb_max=1.6\n"
             + "OSDI(debug) n.xdut.xb2.xmn.nsg13_lv_nmos: PSP103VA: Vds=-1.65 has exceeded Vds_max=1.6\n")
     design, probed, worst = soa.count(text, "xsoaprobe")
@@ -249,9 +249,16 @@ def test_soa_count_excludes_the_probe():
 
 def test_soa_count_without_probe_fails():
     with pytest.raises(MeasureError):
-        soa.count("Circuit: x\nno reports\n", "xsoaprobe")
+        soa.count("Initial Transient Solution\nno reports\n", "xsoaprobe")
     with pytest.raises(MeasureError):
-        soa.count(PROBE_LINE.replace("xsoaprobe", "xother"), "xsoaprobe")
+        soa.count("Initial Transient Solution\n" + PROBE_LINE.replace("xsoaprobe", "xother"), "xsoaprobe")
+    with pytest.raises(MeasureError):
+        soa.count(PROBE_LINE * 2, "xsoaprobe")
+
+
+def test_soa_count_skips_the_operating_point():
+    text = PROBE_LINE.replace("xsoaprobe", "xdut.xm1") * 4 + "Initial Transient Solution\n" + PROBE_LINE
+    assert soa.count(text, "xsoaprobe")[:2] == (0, 1)
 
 
 def injection_runs(frequency, gm=1e-3, beta=0.3, loads=(50e3, 1e-12, 20e3, 0.5e-12)):

@@ -1,0 +1,201 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# clock_post.py  figures of the clock bench from its wrdata output
+# ==============================================================================
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+TCLK = 25e-9 / 3
+PERIOD = 50e-9
+WINDOW_START = 350e-9
+COLUMNS = ("p1 p2 dac_clk p1a e1 o1 e2 o2 e2a o2a s0 s0a s1 s1a d0 d1 d2o d2e kp kpa kc rst rst_b vboost clk "
+           "i_ron pd xbe2.x xbe2.b xbkc.x xbkc.b xbkpa.x xbkpa.b xbs0a.x xbs0a.b e2_b kc_b kpa_b s0a_b").split()
+BOOSTED = "p1a e1 o1 e2 o2 e2a o2a s0 s0a s1 s1a d0 d1 d2o d2e kp kpa kc".split()
+SUPPLY_LINES = ("p1", "p2", "dac_clk")
+ADVANCED = {"p1a": ("p1", "e1", "o1"), "e2a": ("e2", "s0"), "o2a": ("o2", "s0"), "s0a": ("s0",), "s1a": ("s1",),
+            "kpa": ("kp",)}
+PROBED = ("e2", "kc", "kpa", "s0a")
+
+# slots high in the 12-slot frame
+SLOTS = {"p1": {0, 1, 2, 6, 7, 8}, "p2": {3, 4, 5, 9, 10, 11}, "p1a": {0, 1, 2, 6, 7, 8}, "e1": {0, 1, 2},
+         "o1": {6, 7, 8}, "e2": {3, 4, 5}, "o2": {9, 10, 11}, "e2a": {3, 4, 5}, "o2a": {9, 10, 11},
+         "s0": {3, 4, 5, 9, 10, 11}, "s0a": {3, 4, 5, 9, 10, 11}, "s1": {4, 5, 10, 11}, "s1a": {4, 5, 10, 11},
+         "d0": {0, 1, 6, 7}, "d1": {2, 3, 8, 9}, "d2o": {4, 5}, "d2e": {10, 11}, "kp": {0, 2, 4, 6, 8, 10},
+         "kpa": {0, 2, 4, 6, 8, 10}, "kc": {1, 3, 5, 7, 9, 11}, "dac_clk": {1, 2, 3, 7, 8, 9}}
+
+
+def fail(message):
+    print(f"clock_post: {message}", file=sys.stderr)
+    sys.exit(2)
+
+
+def load(folder):
+    path = folder / "clock.txt"
+    if not path.is_file():
+        fail(f"no {path}")
+    try:
+        data = np.loadtxt(path)
+    except ValueError as error:
+        fail(f"{path} is garbled: {error}")
+    if data.ndim != 2 or data.shape[1] != 2 * len(COLUMNS) or len(data) < 100:
+        fail(f"{path} has {data.shape} values, expected {2 * len(COLUMNS)} columns")
+    if not np.all(np.isfinite(data)):
+        fail(f"{path} holds non-finite values")
+    time = data[:, 0]
+    return time, {name: data[:, 2 * i + 1] for i, name in enumerate(COLUMNS)}
+
+
+def crossings(time, wave, level, rising):
+    above = wave > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def edges(time, clk, vdd):
+    rising = crossings(time, clk, 0.5 * vdd, True)
+    return rising[(rising >= WINDOW_START) & (rising < time[-1] - TCLK)]
+
+
+def pattern_errors(time, column, clock_edges, vdd):
+    """Find the frame slot of the first edge, then compare every line at mid-slot with the table."""
+    samples = {name: np.interp(clock_edges + 0.6 * TCLK, time, column[name]) for name in SLOTS}
+    high = {name: samples[name] > (0.9 * vdd if name in SUPPLY_LINES else 1.2) for name in SLOTS}
+    best = min(range(12), key=lambda start: sum(high[name][i] != (((start + i) % 12) in SLOTS[name])
+                                                 for name in SLOTS for i in range(len(clock_edges))))
+    errors = [f"{name} slot {(best + i) % 12}" for name in SLOTS for i in range(len(clock_edges))
+              if high[name][i] != (((best + i) % 12) in SLOTS[name])]
+    return errors
+
+
+def gap_and_advance(time, column, clock_edges, vdd):
+    lines = {name: column[name] for name in BOOSTED + list(SUPPLY_LINES)}
+    falls = {name: crossings(time, wave, 0.1 * vdd, False) for name, wave in lines.items()}
+    rises = {name: crossings(time, wave, 0.1 * vdd, True) for name, wave in lines.items()}
+    gap = np.inf
+    for edge in clock_edges:
+        last_fall = max((t for f in falls.values() for t in f if edge <= t < edge + 0.6 * TCLK), default=None)
+        first_rise = min((t for r in rises.values() for t in r if edge <= t < edge + 0.6 * TCLK), default=None)
+        if last_fall is not None and first_rise is not None:
+            gap = min(gap, first_rise - last_fall)
+    advance = np.inf
+    for early, normals in ADVANCED.items():
+        early_falls = crossings(time, lines[early], 0.5 * lines[early].max(), False)
+        for name in normals:
+            for t_normal in crossings(time, lines[name], 0.5 * lines[name].max(), False):
+                if t_normal < WINDOW_START or not len(early_falls):
+                    continue
+                nearest = early_falls[np.argmin(np.abs(early_falls - t_normal))]
+                if abs(nearest - t_normal) < 0.5 * TCLK:
+                    advance = min(advance, t_normal - nearest)
+    return gap, advance
+
+
+def high_level(time, column):
+    """Least and largest level of every boosted line from 1 ns after its rise to 0.3 ns before its fall."""
+    low, high = np.inf, -np.inf
+    for name in BOOSTED:
+        wave = column[name]
+        rises = crossings(time, wave, 0.75, True)
+        falls = crossings(time, wave, 0.75, False)
+        for start in rises[rises >= WINDOW_START]:
+            later = falls[falls > start]
+            stop = later[0] if len(later) else time[-1]
+            inside = (time > start + 1e-9) & (time < stop - 0.3e-9)
+            if inside.any():
+                low, high = min(low, wave[inside].min()), max(high, wave[inside].max())
+    return low, high
+
+
+def stress(time, column, vdd):
+    """Largest voltage across any terminal pair of the probed boosters, and the largest forward bias."""
+    window = time >= WINDOW_START
+    worst, forward = 0.0, -np.inf
+    for name in PROBED:
+        x, b, out, inb = (column[f"xb{name}.x"], column[f"xb{name}.b"], column[name], column[f"{name}_b"])
+        supply, boost, ground = np.full_like(x, vdd), column["vboost"], np.zeros_like(x)
+        devices = [(x, out, inb, x), (out, inb, ground, ground), (x, out, boost, x), (boost, inb, x, ground),
+                   (b, inb, supply, supply), (b, inb, ground, ground)]
+        for terminals in devices:
+            for i in range(4):
+                for j in range(i + 1, 4):
+                    worst = max(worst, np.abs(terminals[i] - terminals[j])[window].max())
+        forward = max(forward, (out - x)[window].max(), (boost - x)[window].max())
+    return worst, forward
+
+
+def soa_reports(folder):
+    text = (folder / "run.log").read_text(errors="replace")
+    start = text.find("Initial Transient Solution")
+    if start < 0:
+        fail(f"{folder / 'run.log'} has no transient")
+    reports = re.findall(r"OSDI\(debug\) (\S+): PSP103VA: (\w+)=([-0-9.e+]+) has exceeded", text[start:])
+    bench = sum(1 for device, _, _ in reports if ".xsoa." in device)
+    return len(reports) - bench, bench
+
+
+def cpu_seconds(folder):
+    text = (folder / "run.log").read_text(errors="replace")
+    found = re.findall(r"Total analysis time \(seconds\) = ([0-9.]+)", text)
+    points = re.findall(r"Transient timepoints = ([0-9]+)", text)
+    if not found or not points:
+        fail(f"{folder / 'run.log'} has no rusage figures")
+    return float(found[-1]), int(points[-1])
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("folder", type=Path)
+    parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--short", type=Path, help="the same bench stopped earlier, to time a window")
+    args = parser.parse_args()
+
+    time, column = load(args.folder)
+    clock_edges = edges(time, column["clk"], args.vdd)
+    if len(clock_edges) < 12:
+        fail("fewer than twelve clk edges after start-up")
+    errors = pattern_errors(time, column, clock_edges, args.vdd)
+    gap, advance = gap_and_advance(time, column, clock_edges, args.vdd)
+    low, high = high_level(time, column)
+    window = time >= WINDOW_START
+    kc_rises = crossings(time, column["kc"], 0.75, True)
+    kc_falls = crossings(time, column["kc"], 0.75, False)
+    kc_high = np.zeros_like(window)
+    for start in kc_rises[kc_rises >= WINDOW_START]:
+        later = kc_falls[kc_falls > start]
+        stop = later[0] if len(later) else time[-1]
+        kc_high |= (time > start + 1e-9) & (time < stop - 0.3e-9)
+    if not kc_high.any():
+        fail("kc never settles high")
+    resistance = 0.01 / np.abs(column["i_ron"][kc_high])
+    boost = column["vboost"][window]
+    worst, forward = stress(time, column, args.vdd)
+    others, bench = soa_reports(args.folder)
+    cpu, points = cpu_seconds(args.folder)
+
+    print(f"line pattern errors    = {len(errors)}" + (f"  ({', '.join(errors[:6])})" if errors else ""))
+    print(f"least gap              = {gap * 1e9:.3f} ns")
+    print(f"least advance          = {advance * 1e9:.3f} ns")
+    print(f"boosted level          = {low:.3f} .. {high:.3f} V")
+    print(f"switch on resistance   = {resistance.min():.0f} .. {resistance.max():.0f} ohm (10/0.13 um on kc, 0.8 V)")
+    print(f"vboost                 = {boost.mean():.4f} V, droop {(boost.mean() - boost.min()) * 1e3:.1f} mV, "
+          f"swing {(boost.max() - boost.min()) * 1e3:.1f} mV")
+    print(f"largest device voltage = {worst:.3f} V (probed boosters, accepted points)")
+    print(f"largest forward bias   = {forward:.3f} V (line or vboost over x)")
+    print(f"SOA reports            = {others} (bench device {bench}, so the check is live)")
+    print(f"run                    = {cpu:.1f} s CPU, {points} time points")
+    if args.short:
+        short_cpu, short_points = cpu_seconds(args.short)
+        periods = (time[-1] - WINDOW_START) / PERIOD
+        print(f"per input period       = {(cpu - short_cpu) / periods:.2f} s CPU, "
+              f"{(points - short_points) / periods:.0f} time points")
+    return 1 if errors else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,30 @@
+v {xschem version=3.4.8RC file_version=1.3}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+G {}
+V {}
+S {}
+E {}
+L 4 -80 -60 80 -60 {}
+L 4 -80 60 80 60 {}
+L 4 -80 -60 -80 60 {}
+L 4 80 -60 80 60 {}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=vdd dir=inout}
+L 7 -100 -40 -80 -40 {}
+T {vdd} -75 -46 0 0 0.15 0.15 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=vss dir=inout}
+L 7 -100 -20 -80 -20 {}
+T {vss} -75 -26 0 0 0.15 0.15 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=pd dir=in}
+L 7 -100 0 -80 0 {}
+T {pd} -75 -6 0 0 0.15 0.15 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=vbn dir=in}
+L 7 -100 20 -80 20 {}
+T {vbn} -75 14 0 0 0.15 0.15 {}
+B 5 97.5 -2.5 102.5 2.5 {name=vboost dir=out}
+L 7 100 0 80 0 {}
+T {vboost} 75 -6 0 1 0.15 0.15 {}
+T {@symname} 0 -80 0 0 0.25 0.25 {hcenter=true}
+T {@name} 0 65 0 0 0.2 0.2 {hcenter=true}
