@@ -47,21 +47,6 @@ def branch_units():
     return taps, drawn["zp_cap_acc_cf"]
 
 
-def decay_tau(time, error, start, end):
-    """Time constant of an error decaying between 30% and 1% of its value at start."""
-    inside = (time >= start) & (time <= end)
-    window_time, window_error = time[inside], np.abs(error[inside])
-    if len(window_time) < 3 or window_error[0] <= 0:
-        raise wrdata.MeasureError("no decay to fit")
-    fit = (window_error < 0.3 * window_error[0]) & (window_error > 0.01 * window_error[0])
-    if fit.sum() < 3:
-        raise wrdata.MeasureError("the error never decays through 30% to 1%")
-    slope = np.polyfit(window_time[fit], np.log(window_error[fit]), 1)[0]
-    if slope >= 0:
-        raise wrdata.MeasureError("the error grows")
-    return -1.0 / slope
-
-
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     columns = wrdata.read(folder / "settle.txt", COLUMNS)
@@ -78,7 +63,7 @@ def main():
     if not 0.4 < step < 0.6:
         raise wrdata.MeasureError(f"the output stepped {step:.4g} V, not about +0.5 V")
     found = settling.settle_time(time, output, SLOT_START, SLOT_READ, TOLERANCE * abs(step), final=final)
-    tau = decay_tau(time, output - final, SLOT_START + 0.3e-9, SLOT_READ)
+    tau = settling.decay_tau(time, output - final, SLOT_START + 0.3e-9, SLOT_READ)
     history = float(np.interp(NEXT_READ, time, output)) - final
     print(f"step_v = {step:.6g}")
     print(f"settle_ns = {found * 1e9:.6g}")

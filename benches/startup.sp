@@ -1,4 +1,4 @@
-* zanli-polyphase start-up testbench: bias and clock generator from a dead supply
+* zanli-polyphase start-up testbench: zp_bias from a dead supply with its real loads
 * ==============================================================================
 * startup.sp  bias start-up over a 10 us supply ramp
 * ==============================================================================
@@ -18,63 +18,25 @@ vss    vss 0 0
 vpd    pd_src 0 0
 rpd    pd_src pd 50
 
-* clk at 120 MHz through 50 ohm, 50 ps edges, its level following the supply
-vclk   clk_unit 0 pulse(0 1 2n 50p 50p 4.1167n 8.3333n)
-bclk   clk_src 0 v = v(clk_unit)*v(vdda)
-rclk   clk_src clk 50
-
 * ------------------------------------------------------------------------------
-* Devices under test
+* Device under test and the gates it biases
 * ------------------------------------------------------------------------------
 xbias  vddb vss pd vbn vbc vbp vocm vicm bias_ok zp_bias
-xclk   vdda vss clk pd bias_ok dac_clk p1 p2 p1a p2a e1 o1 e2 o2 e2a o2a te to
-+      s1 s1a k0 k1 k2 k3 k4e k4o k5e k5o d0 d1 d2e d2o kp kc zp_clkgen
 
-* ------------------------------------------------------------------------------
-* Loads
-* ------------------------------------------------------------------------------
-* Bias lines: the gates that they drive in the core, 24.25 zp_ota units in all
-* (summer 8, delay blocks 4 + 2 + 2, accumulator 8.25).
-xlbn   vss vbn vss vss sg13_lv_nmos w=1940u l=0.5u ng=388
-xlbc   vss vbc vss vss sg13_lv_nmos w=11640u l=1u ng=2910
-xlbp   vdda vbp vdda vdda sg13_lv_pmos w=9700u l=4u ng=970
-xlic   vicm 0 cap_cmim w=20u l=20u
-xlcm   vocm 0 cap_cmim w=20u l=20u
+* every opamp of the core, inputs on vicm, CMFB in phase 1
+xsum   vdda vss vicm vicm sop son vocm vbn vbc vbp vdda vss vdda zp_ota k=16
+xdb2   vdda vss vicm vicm d2p d2n vocm vbn vbc vbp vdda vss vdda zp_ota k=4
+xdb3   vdda vss vicm vicm d3p d3n vocm vbn vbc vbp vdda vss vdda zp_ota k=2
+xdb4   vdda vss vicm vicm d4p d4n vocm vbn vbc vbp vdda vss vdda zp_ota k=2
+xacc   vdda vss vicm vicm aop aon vocm vbn vbc vbp vdda vss zp_ota_acc
+xvbst  vdda vss pd vbn vboost zp_vboost
 
-* clock lines: one booster input each, dac_clk its 50 fF pin load
-cldac  dac_clk 0 50f
-clp1   p1 0 20f
-clp2   p2 0 20f
-clp1a  p1a 0 20f
-clp2a  p2a 0 20f
-cle1   e1 0 20f
-clo1   o1 0 20f
-cle2   e2 0 20f
-clo2   o2 0 20f
-cle2a  e2a 0 20f
-clo2a  o2a 0 20f
-clte   te 0 20f
-clto   to 0 20f
-cls1   s1 0 20f
-cls1a  s1a 0 20f
-clk0   k0 0 20f
-clk1   k1 0 20f
-clk2   k2 0 20f
-clk3   k3 0 20f
-clk4e  k4e 0 20f
-clk4o  k4o 0 20f
-clk5e  k5e 0 20f
-clk5o  k5o 0 20f
-cld0   d0 0 20f
-cld1   d1 0 20f
-cld2e  d2e 0 20f
-cld2o  d2o 0 20f
-clkp   kp 0 20f
-clkc   kc 0 20f
+* bottom plates and resets that vicm and vocm charge in the core
+xlic   vicm vss cparasitic c=4p
+xlcm   vocm vss cparasitic c=1p
 
-.option num_threads=1
-.tran 0.1n {tend} uic
-.save i(vddb) v(vddb) v(bias_ok) v(vbn) v(vbp) v(vbc) v(vicm) v(vocm) v(p1) v(p2)
+.tran 1n {tend} uic
+.save i(vddb) v(bias_ok) v(vbn) v(vbp) v(vbc) v(vicm) v(vocm)
 
 .control
 run
@@ -86,7 +48,7 @@ let ok_rise = 0
 * (times repeat the .param values, which the control section cannot read)
 let tread = 12e-6
 let tend = 16e-6
-let window = 33.333e-9
+let window = 50e-9
 let read_end = tread + window
 let end_start = tend - window
 meas tran ibias_read avg i(vddb) from=$&tread to=$&read_end
@@ -107,5 +69,6 @@ if ok_rise > 0
 else
   echo bias_ok_rise_us: bias_ok never rose
 end
+rusage time traniter tranpoints
 .endc
 .end

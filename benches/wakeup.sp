@@ -41,7 +41,8 @@ vsoa   soa_gate 0 pwl(0 0 10n 0 10.1n 1.7 11n 1.7 11.1n 0)
 xsoaprobe 0 soa_gate 0 0 sg13_lv_nmos w=1u l=0.13u
 
 .tran 1n 3u
-.save i(vdd) v(outp) v(outn) v(bias_ok)
+.save i(vdd) v(inp) v(inn) v(outp) v(outn) v(bias_ok)
+.save v(xdut.p1a) v(xdut.e1) v(xdut.o1) v(xdut.e2) v(xdut.o2) v(xdut.e2a) v(xdut.o2a) v(xdut.s0) v(xdut.s0a) v(xdut.s1) v(xdut.s1a) v(xdut.d0) v(xdut.d1) v(xdut.d2o) v(xdut.d2e) v(xdut.kp) v(xdut.kpa) v(xdut.kc) v(xdut.t1p) v(xdut.t1n) v(xdut.t2p) v(xdut.t2n) v(xdut.t3p) v(xdut.t3n) v(xdut.t4p) v(xdut.t4n) v(xdut.vicm) v(xdut.vocm)
 
 .control
 set wr_singlescale
@@ -49,5 +50,6 @@ set wr_vecnames
 run
 rusage time traniter tranpoints
 wrdata wakeup.txt i(vdd) v(outp) v(outn) v(bias_ok)
+wrdata stress.txt v(inp) v(inn) v(outp) v(outn) v(xdut.p1a) v(xdut.e1) v(xdut.o1) v(xdut.e2) v(xdut.o2) v(xdut.e2a) v(xdut.o2a) v(xdut.s0) v(xdut.s0a) v(xdut.s1) v(xdut.s1a) v(xdut.d0) v(xdut.d1) v(xdut.d2o) v(xdut.d2e) v(xdut.kp) v(xdut.kpa) v(xdut.kc) v(xdut.t1p) v(xdut.t1n) v(xdut.t2p) v(xdut.t2n) v(xdut.t3p) v(xdut.t3n) v(xdut.t4p) v(xdut.t4n) v(xdut.vicm) v(xdut.vocm)
 .endc
 .end

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure import runlog, settling, soa, wrdata  # noqa: E402
+from measure import record, runlog, settling, soa, wrdata  # noqa: E402
 
 PD_FALL = 0.5e-6
 RUN_END = 3e-6
@@ -38,6 +38,12 @@ def main():
     settled = currents[-1]
     woken = settling.wake_time(ends, [currents, modes], [CURRENT_TOLERANCE * abs(settled), COMMON_MODE_TOLERANCE])
 
+    # boosted line against the lowest switched node, from the waveforms
+    nodes = ["v(inp)", "v(inn)", "v(outp)", "v(outn)"] + [f"v(xdut.{node})" for node in record.SWITCHED_NODES]
+    lines = [f"v(xdut.{line})" for line in record.LINES]
+    table = wrdata.read(folder / "stress.txt", ["time", *nodes, *lines])
+    stress, highest = record.stress(table, nodes, lines)
+
     log = (folder / "run.log").read_text(errors="replace")
     seconds, _, _ = runlog.cost(log)
     reports, _, excess = soa.count(log, "xsoaprobe")
@@ -48,6 +54,8 @@ def main():
         "idd_pd_ua": float(np.mean(powered_down)) * 1e6,
         "output_cm_v": float(modes[-1]),
         "soa_reports": reports,
+        "line_high_v": highest,
+        "switch_stress_v": stress,
         "soa_worst_excess_v": excess,
         "cpu_s_per_period": seconds / ((RUN_END - PD_FALL) / PERIOD),
     }

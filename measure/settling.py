@@ -66,3 +66,19 @@ def wake_time(period_ends, series, tolerances):
         if outside.any():
             latest = max(latest, period_ends[np.flatnonzero(outside)[-1] + 1])
     return float(latest)
+
+
+def decay_tau(time, error, start, end):
+    """Time constant of an error decaying from 30% to 1% of its value at start, by a log-linear fit."""
+    time, error = np.asarray(time, dtype=float), np.asarray(error, dtype=float)
+    inside = (time >= start) & (time <= end)
+    window_time, window_error = time[inside], np.abs(error[inside])
+    if len(window_time) < 3 or window_error[0] <= 0 or not np.all(np.isfinite(window_error)):
+        raise MeasureError("no decay to fit")
+    fit = (window_error < 0.3 * window_error[0]) & (window_error > 0.01 * window_error[0])
+    if fit.sum() < 3:
+        raise MeasureError("the error never decays through 30% to 1%")
+    slope = np.polyfit(window_time[fit], np.log(window_error[fit]), 1)[0]
+    if slope >= 0:
+        raise MeasureError("the error grows")
+    return -1.0 / slope

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from measure import lines, margin, runlog, settling, soa, spectrum, wrdata
+from measure import compare, lines, margin, runlog, settling, soa, spectrum, wrdata
 from measure.wrdata import MeasureError
 
 
@@ -323,3 +323,48 @@ def test_cost_needs_every_figure():
         runlog.cost(RUSAGE.replace("Transient timepoints", "Transient points"))
     with pytest.raises(MeasureError):
         runlog.cost("Total analysis time (seconds) = 0\nTransient iterations = 0\nTransient timepoints = 0\n")
+
+
+# ------------------------------------------------------------------------------
+# Tolerance comparison
+# ------------------------------------------------------------------------------
+def test_gain_is_removed_before_the_difference():
+    reference = 0.3 * np.sin(np.arange(30) * 0.7)
+    trial = reference / 1.01
+    trial[5] += 1e-4
+    largest, rms, gain = compare.gain_removed_difference(reference, trial)
+    assert gain == pytest.approx(1.01, rel=1e-4)
+    assert largest == pytest.approx(1.01e-4, rel=0.05)
+    assert rms == pytest.approx(1.01e-4 / np.sqrt(30), rel=0.1)
+
+
+def test_difference_is_symmetric_in_scale_only():
+    reference = 0.3 * np.cos(np.arange(40) * 0.3)
+    largest, _, _ = compare.gain_removed_difference(reference, 2 * reference)
+    assert largest < 1e-12
+    largest, _, _ = compare.gain_removed_difference(reference, -reference + 1e-3)
+    assert largest > 1e-4
+
+
+def test_comparison_rejects_bad_records():
+    with pytest.raises(MeasureError):
+        compare.gain_removed_difference([1.0, 2.0, 3.0], [1.0, 2.0])
+    with pytest.raises(MeasureError):
+        compare.gain_removed_difference([1.0, 2.0, 3.0], [0.0, 0.0, 0.0])
+    with pytest.raises(MeasureError):
+        compare.gain_removed_difference([1.0, np.nan, 3.0], [1.0, 2.0, 3.0])
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_decay_tau_of_known_exponential(sign):
+    time = np.linspace(0, 10e-9, 2001)
+    error = sign * 0.2 * np.exp(-time / 1.3e-9)
+    assert settling.decay_tau(time, error, 0.0, 10e-9) == pytest.approx(1.3e-9, rel=1e-3)
+
+
+def test_decay_tau_rejects_growth_and_flat_input():
+    time = np.linspace(0, 10e-9, 2001)
+    with pytest.raises(MeasureError):
+        settling.decay_tau(time, 1e-3 * np.exp(time / 2e-9), 0.0, 10e-9)
+    with pytest.raises(MeasureError):
+        settling.decay_tau(time, np.full_like(time, 0.1), 0.0, 10e-9)
