@@ -12,21 +12,14 @@
 * ------------------------------------------------------------------------------
 vdd   vdd 0 {vdd}
 vpd   pd  0 0
-xbias vdd 0 pd vbn_bias vbc_bias vbp_bias vocm_bias vicm_bias bias_ok zp_bias
-
-* The lines reach zp_acc through bench-only buffers: this bench judges the
-* accumulator's settling, not the charge its switches return to zp_bias.
-evbn  vbn  0 vbn_bias  0 1
-evbc  vbc  0 vbc_bias  0 1
-evbp  vbp  0 vbp_bias  0 1
-evocm vocm 0 vocm_bias 0 1
-evicm vicm 0 vicm_bias 0 1
+xbias vdd 0 pd vbn vbc vbp vocm vicm bias_ok zp_bias
 
 * ------------------------------------------------------------------------------
 * Phase lines, 50 ohm and 0.1 ns edges
 * ------------------------------------------------------------------------------
-* These sources stand in for zp_clkgen and its boosters until the clock system
-* is rebuilt. Each repeats every two input periods (r=0).
+* These sources stand in for zp_clkgen and its boosters at the boosted level,
+* because the bias and clock start-up would cost about 1.3 us a sample over the
+* 40 samples of the row. Each repeats every two input periods (r=0).
 vp1   p1_src  0 pwl(0 0 {tclk0+1.0500n} 0 {tclk0+1.1500n} {vdd} {tclk0+25.6500n} {vdd} {tclk0+25.7500n} 0 {tclk0+51.0500n} 0 {tclk0+51.1500n} {vdd} {tclk0+75.6500n} {vdd} {tclk0+75.7500n} 0 {tclk0+100.0000n} 0) r=0
 * vp1s holds p1 high with p2 for the first 0.3 ns: with both refresh
 * switches of the CMFB on, the operating point finds its capacitors at the set

@@ -9,11 +9,10 @@
 * are open above a few kHz. The bias lines are held by 1 uF, so the loops share
 * one zp_bias without coupling through it.
 *
-* The differential loops hold both CMFB phases high with ph1b low: the CMFB
-* node then sits on vbn through its refresh switches and the refresh capacitors
-* hang from the outputs to vbn. For a differential signal the CMFB node is a
-* common-mode point, so this is the same load, and it gives the node the DC
-* level that the switched CMFB keeps in steady state.
+* The opamps are copies whose CMFB node is brought out, split into the sense
+* node and the tail-half gate. A bench-only servo through 10 Gohm gives that
+* node the DC level that the switched CMFB keeps in steady state, and the
+* common-mode loops break between the two halves of the split.
 .param vdd=1.2
 .param von=1.54
 .param unit=38.3f
@@ -74,6 +73,31 @@ xb b vicm on vss onsw w=4u
 * Each copy holds its cell's devices with the tail-half gate brought out as cmg
 * and the CMFB sense node as cmfb; tests/test_stability_copies.py checks that,
 * joined again, the copy is the cell. The common-mode loop breaks between them.
+.subckt zp_ota_probe vdd vss inp inn outp outn vocm vbn vbc vbp ph1 ph2 ph1b cmfb cmg k=4
+XM1 x1 inp tail vss sg13_lv_nmos w={16u*k} l=0.13u ng={2*k} m=1
+XM2 x2 inn tail vss sg13_lv_nmos w={16u*k} l=0.13u ng={2*k} m=1
+XM3 outn vbc x1 vss sg13_lv_nmos w={32u*k} l=0.5u ng={4*k} m=1
+XM4 outp vbc x2 vss sg13_lv_nmos w={32u*k} l=0.5u ng={4*k} m=1
+XM5 outn vbp vdd vdd sg13_lv_pmos w={90u*k} l=2u ng={9*k} m=1
+XM6 outp vbp vdd vdd sg13_lv_pmos w={90u*k} l=2u ng={9*k} m=1
+XM7 tail vbn vss vss sg13_lv_nmos w={100u*k} l=0.5u ng={10*k} m=1
+XM8 tail cmg vss vss sg13_lv_nmos w={20u*k} l=0.5u ng={2*k} m=1
+XM9 sp ph1b vocm vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XM10 bp ph1 vbn vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XM11 sp ph2 outp vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XM12 sp ph1 outp vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XM13 bp ph2 cmfb vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XM14 sn ph1b vocm vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XM15 bn ph1 vbn vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XM16 sn ph2 outn vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XM17 sn ph1 outn vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XM18 bn ph2 cmfb vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XC1 outp cmfb cap_cmim w={5.8u*sqrt(k)} l={5.8u*sqrt(k)} m=1
+XC2 outn cmfb cap_cmim w={5.8u*sqrt(k)} l={5.8u*sqrt(k)} m=1
+XC3 sp bp cap_cmim w={2.9u*sqrt(k)} l={2.9u*sqrt(k)} m=1
+XC4 sn bn cap_cmim w={2.9u*sqrt(k)} l={2.9u*sqrt(k)} m=1
+.ends
+
 .subckt zp_ota_acc_probe vdd vss inp inn outp outn vocm vbn vbc vbp ph1 ph2 cmfb cmg
 XM1 x1 inp tail vss sg13_lv_nmos w=320u l=0.13u ng=40 m=1
 XM2 x2 inn tail vss sg13_lv_nmos w=320u l=0.13u ng=40 m=1
@@ -103,7 +127,7 @@ XC4 sn bn cap_cmim w=12u l=12u m=1
 
 * DC servo of a split CMFB node: output common mode to vocm, open above a few Hz
 .subckt servo cmfb outp outn vocm vbn
-bs s 0 v = v(vbn) + 20*((v(outp) + v(outn))/2 - v(vocm))
+bs s 0 v = v(vbn) + 200*((v(outp) + v(outn))/2 - v(vocm))
 r s cmfb 10g
 .ends
 
@@ -116,19 +140,19 @@ xfp   yp fp on vss onsw w=8u
 xfn   yn fn on vss onsw w=8u
 xcfp  fp ymp unitcap n=10
 xcfn  fn ymn unitcap n=10
-xpfp  fp zp unitcap n=5
-xpfn  fn zn unitcap n=5
+xpfp  fp zp unitcap n=10
+xpfn  fn zn unitcap n=10
 xtop  tp tn on vss onsw w=14u
 xcip  tp ymp unitcap n=19.36
 xcin  tn ymn unitcap n=19.36
-xpip  tp zp unitcap n=9.68
-xpin  tn zn unitcap n=9.68
+xpip  tp zp unitcap n=19.36
+xpin  tn zn unitcap n=19.36
 xzp   zp gp on vss onsw w=4u
 xzn   zn gn on vss onsw w=4u
 xgp   gp vgp on vss onsw w=3u
 xgn   gn vgn on vss onsw w=3u
-xcep  ep vgp unitcap n=4
-xcen  en vgn unitcap n=4
+xcep  ep vgp unitcap n=16
+xcen  en vgn unitcap n=16
 xep   ep vicm on vss onsw w=2u
 xen   en vicm on vss onsw w=2u
 xd1   ymp vicm dcpath
@@ -145,17 +169,17 @@ xfp   yp fp on vss onsw w=8u
 xfn   yn fn on vss onsw w=8u
 xcfp  fp ymp unitcap n=10
 xcfn  fn ymn unitcap n=10
-xpfp  fp zp unitcap n=5
-xpfn  fn zn unitcap n=5
+xpfp  fp zp unitcap n=10
+xpfn  fn zn unitcap n=10
 xtop  tp tn on vss onsw w=14u
 xcip  tp ymp unitcap n=19.36
 xcin  tn ymn unitcap n=19.36
-xpip  tp zp unitcap n=9.68
-xpin  tn zn unitcap n=9.68
+xpip  tp zp unitcap n=19.36
+xpin  tn zn unitcap n=19.36
 xyp   ymp ep on vss onsw w=8u
 xyn   ymn en on vss onsw w=8u
-xcep  ep vgp unitcap n=4
-xcen  en vgn unitcap n=4
+xcep  ep vgp unitcap n=16
+xcen  en vgn unitcap n=16
 xd1   zp vicm dcpath
 xd2   zn vicm dcpath
 xd3   vgp vicm dcpath
@@ -172,8 +196,8 @@ xap   yp ap on vss onsw w=6u
 xan   yn an on vss onsw w=6u
 xcsp  ap ymp unitcap n=10
 xcsn  an ymn unitcap n=10
-xcpp  ap zp unitcap n=5
-xcpn  an zn unitcap n=5
+xcpp  ap zp unitcap n=10
+xcpn  an zn unitcap n=10
 xzp   zp gp on vss onsw w=2u
 xzn   zn gn on vss onsw w=2u
 xgp   gp vgp on vss onsw w=2u
@@ -194,8 +218,8 @@ xap   yp ap on vss onsw w=6u
 xan   yn an on vss onsw w=6u
 xcsp  ap ymp unitcap n=10
 xcsn  an ymn unitcap n=10
-xcpp  ap zp unitcap n=5
-xcpn  an zn unitcap n=5
+xcpp  ap zp unitcap n=10
+xcpn  an zn unitcap n=10
 xyp   ymp ep on vss onsw w=4u
 xyn   ymn en on vss onsw w=4u
 xcep  ep vgp unitcap n=6
@@ -210,8 +234,8 @@ xd6   en vicm dcpath
 
 * tap loads in phi2: next stage's sampling set, accumulator branches, summer a-tap
 .subckt load_t1 tp tn vicm on vss
-xnp   tp vicm on vss tapload n=15 w=6u
-xnn   tn vicm on vss tapload n=15 w=6u
+xnp   tp vicm on vss tapload n=20 w=6u
+xnn   tn vicm on vss tapload n=20 w=6u
 xbp   tp vicm on vss tapload n=79.3 w=20u
 xbn   tn vicm on vss tapload n=79.3 w=20u
 xap   tp vicm on vss tapload n=6.7 w=3u
@@ -219,8 +243,8 @@ xan   tn vicm on vss tapload n=6.7 w=3u
 .ends
 
 .subckt load_t2 tp tn vicm on vss
-xnp   tp vicm on vss tapload n=15 w=6u
-xnn   tn vicm on vss tapload n=15 w=6u
+xnp   tp vicm on vss tapload n=20 w=6u
+xnn   tn vicm on vss tapload n=20 w=6u
 xbp   tp vicm on vss tapload n=60.4 w=16u
 xbn   tn vicm on vss tapload n=60.4 w=16u
 xap   tp vicm on vss tapload n=9 w=4u
@@ -228,8 +252,8 @@ xan   tn vicm on vss tapload n=9 w=4u
 .ends
 
 .subckt load_t3 tp tn vicm on vss
-xnp   tp vicm on vss tapload n=15 w=6u
-xnn   tn vicm on vss tapload n=15 w=6u
+xnp   tp vicm on vss tapload n=20 w=6u
+xnn   tn vicm on vss tapload n=20 w=6u
 xbp   tp vicm on vss tapload n=16.6 w=6u
 xbn   tn vicm on vss tapload n=16.6 w=6u
 xap   tp vicm on vss tapload n=4.4 w=2u
@@ -241,7 +265,7 @@ xan   tn vicm on vss tapload n=4.4 w=2u
 * ------------------------------------------------------------------------------
 * differential injection: +1 on the p side, -1 on the n side
 .subckt loop_sd_predict vdd vss vbn vbc vbp vocm vicm on hi lo
-xop   vdd vss gn gp xp xn vocm vbn vbc vbp hi hi lo zp_ota k=16
+xop   vdd vss gn gp xp xn vocm vbn vbc vbp hi lo on cm cm zp_ota_probe k=16
 vtp   xp yp dc 0 ac {ivinj}
 vtn   xn yn dc 0 ac {-ivinj}
 itp   0 xp dc 0 ac {iiinj}
@@ -249,10 +273,11 @@ itn   0 xn dc 0 ac {-iiinj}
 xnet  yp yn gp gn vicm on vss net_sd_predict
 xwp   xp vss cparasitic c=70f
 xwn   xn vss cparasitic c=70f
+xsrv  cm xp xn vocm vbn servo
 .ends
 
 .subckt loop_sd_correct vdd vss vbn vbc vbp vocm vicm on hi lo
-xop   vdd vss gn gp xp xn vocm vbn vbc vbp hi hi lo zp_ota k=16
+xop   vdd vss gn gp xp xn vocm vbn vbc vbp lo hi lo cm cm zp_ota_probe k=16
 vtp   xp yp dc 0 ac {ivinj}
 vtn   xn yn dc 0 ac {-ivinj}
 itp   0 xp dc 0 ac {iiinj}
@@ -261,10 +286,11 @@ xnet  yp yn gp gn vicm on vss net_sd_correct
 xload xp xn vicm on vss load_t1
 xwp   xp vss cparasitic c=70f
 xwn   xn vss cparasitic c=70f
+xsrv  cm xp xn vocm vbn servo
 .ends
 
-.subckt loop_adb4_predict vdd vss vbn vbc vbp vocm vicm on hi lo
-xop   vdd vss gn gp xp xn vocm vbn vbc vbp hi hi lo zp_ota k=4
+.subckt loop_db2_predict vdd vss vbn vbc vbp vocm vicm on hi lo
+xop   vdd vss gn gp xp xn vocm vbn vbc vbp hi lo on cm cm zp_ota_probe k=8
 vtp   xp yp dc 0 ac {ivinj}
 vtn   xn yn dc 0 ac {-ivinj}
 itp   0 xp dc 0 ac {iiinj}
@@ -272,10 +298,11 @@ itn   0 xn dc 0 ac {-iiinj}
 xnet  yp yn gp gn vicm on vss net_adb_predict
 xwp   xp vss cparasitic c=50f
 xwn   xn vss cparasitic c=50f
+xsrv  cm xp xn vocm vbn servo
 .ends
 
-.subckt loop_adb4_correct vdd vss vbn vbc vbp vocm vicm on hi lo
-xop   vdd vss gn gp xp xn vocm vbn vbc vbp hi hi lo zp_ota k=4
+.subckt loop_db2_correct vdd vss vbn vbc vbp vocm vicm on hi lo
+xop   vdd vss gn gp xp xn vocm vbn vbc vbp lo hi lo cm cm zp_ota_probe k=8
 vtp   xp yp dc 0 ac {ivinj}
 vtn   xn yn dc 0 ac {-ivinj}
 itp   0 xp dc 0 ac {iiinj}
@@ -284,10 +311,11 @@ xnet  yp yn gp gn vicm on vss net_adb_correct
 xload xp xn vicm on vss load_t2
 xwp   xp vss cparasitic c=50f
 xwn   xn vss cparasitic c=50f
+xsrv  cm xp xn vocm vbn servo
 .ends
 
-.subckt loop_adb2_predict vdd vss vbn vbc vbp vocm vicm on hi lo
-xop   vdd vss gn gp xp xn vocm vbn vbc vbp hi hi lo zp_ota k=2
+.subckt loop_db3_predict vdd vss vbn vbc vbp vocm vicm on hi lo
+xop   vdd vss gn gp xp xn vocm vbn vbc vbp hi lo on cm cm zp_ota_probe k=4
 vtp   xp yp dc 0 ac {ivinj}
 vtn   xn yn dc 0 ac {-ivinj}
 itp   0 xp dc 0 ac {iiinj}
@@ -295,10 +323,11 @@ itn   0 xn dc 0 ac {-iiinj}
 xnet  yp yn gp gn vicm on vss net_adb_predict
 xwp   xp vss cparasitic c=50f
 xwn   xn vss cparasitic c=50f
+xsrv  cm xp xn vocm vbn servo
 .ends
 
-.subckt loop_adb2_correct vdd vss vbn vbc vbp vocm vicm on hi lo
-xop   vdd vss gn gp xp xn vocm vbn vbc vbp hi hi lo zp_ota k=2
+.subckt loop_db3_correct vdd vss vbn vbc vbp vocm vicm on hi lo
+xop   vdd vss gn gp xp xn vocm vbn vbc vbp lo hi lo cm cm zp_ota_probe k=4
 vtp   xp yp dc 0 ac {ivinj}
 vtn   xn yn dc 0 ac {-ivinj}
 itp   0 xp dc 0 ac {iiinj}
@@ -307,43 +336,41 @@ xnet  yp yn gp gn vicm on vss net_adb_correct
 xload xp xn vicm on vss load_t3
 xwp   xp vss cparasitic c=50f
 xwn   xn vss cparasitic c=50f
+xsrv  cm xp xn vocm vbn servo
 .ends
 
 * common-mode injection, in phase on both sides, correct state with its load
 .subckt loop_cm_sd vdd vss vbn vbc vbp vocm vicm on hi lo
-xop   vdd vss gn gp xp xn vocm vbn vbc vbp hi hi lo zp_ota k=16
+xop   vdd vss gn gp op om vocm vbn vbc vbp lo hi lo xp yp zp_ota_probe k=16
 vtp   xp yp dc 0 ac {ivinj}
-vtn   xn yn dc 0 ac {ivinj}
 itp   0 xp dc 0 ac {iiinj}
-itn   0 xn dc 0 ac {iiinj}
-xnet  yp yn gp gn vicm on vss net_sd_correct
-xload xp xn vicm on vss load_t1
-xwp   xp vss cparasitic c=70f
-xwn   xn vss cparasitic c=70f
+xnet  op om gp gn vicm on vss net_sd_correct
+xload op om vicm on vss load_t1
+xwp   op vss cparasitic c=70f
+xwn   om vss cparasitic c=70f
+xsrv  xp op om vocm vbn servo
 .ends
 
-.subckt loop_cm_adb4 vdd vss vbn vbc vbp vocm vicm on hi lo
-xop   vdd vss gn gp xp xn vocm vbn vbc vbp hi hi lo zp_ota k=4
+.subckt loop_cm_db2 vdd vss vbn vbc vbp vocm vicm on hi lo
+xop   vdd vss gn gp op om vocm vbn vbc vbp lo hi lo xp yp zp_ota_probe k=8
 vtp   xp yp dc 0 ac {ivinj}
-vtn   xn yn dc 0 ac {ivinj}
 itp   0 xp dc 0 ac {iiinj}
-itn   0 xn dc 0 ac {iiinj}
-xnet  yp yn gp gn vicm on vss net_adb_correct
-xload xp xn vicm on vss load_t2
-xwp   xp vss cparasitic c=50f
-xwn   xn vss cparasitic c=50f
+xnet  op om gp gn vicm on vss net_adb_correct
+xload op om vicm on vss load_t2
+xwp   op vss cparasitic c=50f
+xwn   om vss cparasitic c=50f
+xsrv  xp op om vocm vbn servo
 .ends
 
-.subckt loop_cm_adb2 vdd vss vbn vbc vbp vocm vicm on hi lo
-xop   vdd vss gn gp xp xn vocm vbn vbc vbp hi hi lo zp_ota k=2
+.subckt loop_cm_db3 vdd vss vbn vbc vbp vocm vicm on hi lo
+xop   vdd vss gn gp op om vocm vbn vbc vbp lo hi lo xp yp zp_ota_probe k=4
 vtp   xp yp dc 0 ac {ivinj}
-vtn   xn yn dc 0 ac {ivinj}
 itp   0 xp dc 0 ac {iiinj}
-itn   0 xn dc 0 ac {iiinj}
-xnet  yp yn gp gn vicm on vss net_adb_correct
-xload xp xn vicm on vss load_t3
-xwp   xp vss cparasitic c=50f
-xwn   xn vss cparasitic c=50f
+xnet  op om gp gn vicm on vss net_adb_correct
+xload op om vicm on vss load_t3
+xwp   op vss cparasitic c=50f
+xwn   om vss cparasitic c=50f
+xsrv  xp op om vocm vbn servo
 .ends
 
 * accumulator, branch 0: predict in c0 through its own capacitors, correct in c1
@@ -455,13 +482,13 @@ xsrv  xp op om vocm vbn servo
 * ------------------------------------------------------------------------------
 xsd_predict   vdd vss vbn vbc vbp vocm vicm on hi lo loop_sd_predict
 xsd_correct   vdd vss vbn vbc vbp vocm vicm on hi lo loop_sd_correct
-xadb4_predict vdd vss vbn vbc vbp vocm vicm on hi lo loop_adb4_predict
-xadb4_correct vdd vss vbn vbc vbp vocm vicm on hi lo loop_adb4_correct
-xadb2_predict vdd vss vbn vbc vbp vocm vicm on hi lo loop_adb2_predict
-xadb2_correct vdd vss vbn vbc vbp vocm vicm on hi lo loop_adb2_correct
+xdb2_predict vdd vss vbn vbc vbp vocm vicm on hi lo loop_db2_predict
+xdb2_correct vdd vss vbn vbc vbp vocm vicm on hi lo loop_db2_correct
+xdb3_predict vdd vss vbn vbc vbp vocm vicm on hi lo loop_db3_predict
+xdb3_correct vdd vss vbn vbc vbp vocm vicm on hi lo loop_db3_correct
 xcm_sd        vdd vss vbn vbc vbp vocm vicm on hi lo loop_cm_sd
-xcm_adb4      vdd vss vbn vbc vbp vocm vicm on hi lo loop_cm_adb4
-xcm_adb2      vdd vss vbn vbc vbp vocm vicm on hi lo loop_cm_adb2
+xcm_db2      vdd vss vbn vbc vbp vocm vicm on hi lo loop_cm_db2
+xcm_db3      vdd vss vbn vbc vbp vocm vicm on hi lo loop_cm_db3
 xacc_predict  vdd vss vbn vbc vbp vocm vicm on hi lo loop_acc_predict
 xacc_correct  vdd vss vbn vbc vbp vocm vicm on hi lo loop_acc_correct
 xcm_acc       vdd vss vbn vbc vbp vocm vicm on hi lo loop_cm_acc
@@ -469,14 +496,14 @@ xcm_acc       vdd vss vbn vbc vbp vocm vicm on hi lo loop_cm_acc
 .control
 set wr_singlescale
 set wr_vecnames
-set loops = ( sd_predict sd_correct adb4_predict adb4_correct adb2_predict adb2_correct acc_predict acc_correct )
-set cmloops = ( cm_sd cm_adb4 cm_adb2 )
-set splitloops = ( cm_acc )
+set loops = ( sd_predict sd_correct db2_predict db2_correct db3_predict db3_correct acc_predict acc_correct )
+set splitloops = ( cm_sd cm_db2 cm_db3 cm_acc )
 
 * operating point: every output common mode within 20 mV of vocm
 op
 let worst_cm = 0
-foreach loop $loops $cmloops
+let worst_shift = 0
+foreach loop $loops
   let cm = (v(x{$loop}.xp) + v(x{$loop}.xn))/2 - v(vocm)
   if abs(cm) > abs(worst_cm)
     let worst_cm = cm
@@ -487,7 +514,19 @@ foreach loop $splitloops
   if abs(cm) > abs(worst_cm)
     let worst_cm = cm
   end
+  let shift = v(x{$loop}.xp) - v(vbn)
+  if abs(shift) > abs(worst_shift)
+    let worst_shift = shift
+  end
 end
+foreach loop $loops
+  let shift = v(x{$loop}.cm) - v(vbn)
+  if abs(shift) > abs(worst_shift)
+    let worst_shift = shift
+  end
+end
+let cmfb_shift_mv = 1000*worst_shift
+echo cmfb_shift_mv = $&cmfb_shift_mv
 let worst_cm_mv = 1000*worst_cm
 echo op_cm_err_mv = $&worst_cm_mv
 let vicm_v = v(vicm)
@@ -509,21 +548,6 @@ foreach run v i
     let ix = (i(v.x{$loop}.vtp) - i(v.x{$loop}.vtn))/2
     let vg = v(x{$loop}.gp) - v(x{$loop}.gn)
     let vy = v(x{$loop}.yp) - v(x{$loop}.yn)
-    let vx_re = real(vx)
-    let vx_im = imag(vx)
-    let ix_re = real(ix)
-    let ix_im = imag(ix)
-    let vg_re = real(vg)
-    let vg_im = imag(vg)
-    let vy_re = real(vy)
-    let vy_im = imag(vy)
-    wrdata {$loop}_{$run}.txt vx_re vx_im ix_re ix_im vg_re vg_im vy_re vy_im
-  end
-  foreach loop $cmloops
-    let vx = (v(x{$loop}.xp) + v(x{$loop}.xn))/2
-    let ix = (i(v.x{$loop}.vtp) + i(v.x{$loop}.vtn))/2
-    let vg = (v(x{$loop}.gp) + v(x{$loop}.gn))/2
-    let vy = (v(x{$loop}.yp) + v(x{$loop}.yn))/2
     let vx_re = real(vx)
     let vx_im = imag(vx)
     let ix_re = real(ix)

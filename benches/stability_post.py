@@ -14,9 +14,9 @@ from measure import margin, wrdata  # noqa: E402
 
 ROWS = {
     "pm_sd_deg": ["sd_predict", "sd_correct"],
-    "pm_adb_deg": ["adb4_predict", "adb4_correct", "adb2_predict", "adb2_correct"],
+    "pm_adb_deg": ["db2_predict", "db2_correct", "db3_predict", "db3_correct"],
     "pm_acc_deg": ["acc_predict", "acc_correct"],
-    "pm_cm_min_deg": ["cm_sd", "cm_adb4", "cm_adb2", "cm_acc"],
+    "pm_cm_min_deg": ["cm_sd", "cm_db2", "cm_db3", "cm_acc"],
 }
 GAIN_FREQUENCY = 100e3
 COLUMNS = ["frequency", "vx_re", "vx_im", "ix_re", "ix_im", "vg_re", "vg_im", "vy_re", "vy_im"]

@@ -28,9 +28,9 @@ CF_ACC = 30                 # per accumulator branch
 CF_SUM = 10
 CS_ADB = 10
 CE_ACC = 12
-CE_SUM = 4
+CE_SUM = 16
 CE_ADB = 6
-PREDICT = 0.5               # predict copy of a main capacitor
+PREDICT = 1.0               # predict copy of a main capacitor
 UNIT_BUDGET = 650           # unit cells per side
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent

@@ -46,11 +46,11 @@ xbkc   vdd vss l_kc_b  vboost kc  zp_boost k=8.4
 xsum   vdd vss inp inn t1p t1n t2p t2n t3p t3n t4p t4n vocm vicm vbn vbc vbp
 +      p1 p2 p1a e1 o1 e2 o2 e2a o2a rst rst_b zp_sumdelay
 xdb2   vdd vss t1p t1n t2p t2n vocm vicm vbn vbc vbp
-+      p1 p2 p1a e1 o1 e2 o2 e2a o2a rst rst_b zp_adb k=4
++      p1 p2 p1a e1 o1 e2 o2 e2a o2a rst rst_b zp_adb k=8
 xdb3   vdd vss t2p t2n t3p t3n vocm vicm vbn vbc vbp
-+      p1 p2 p1a e1 o1 e2 o2 e2a o2a rst rst_b zp_adb k=2
++      p1 p2 p1a e1 o1 e2 o2 e2a o2a rst rst_b zp_adb k=4
 xdb4   vdd vss t3p t3n t4p t4n vocm vicm vbn vbc vbp
-+      p1 p2 p1a e1 o1 e2 o2 e2a o2a rst rst_b zp_adb k=2
++      p1 p2 p1a e1 o1 e2 o2 e2a o2a rst rst_b zp_adb k=4
 xacc   vdd vss pd inp inn t1p t1n t2p t2n t3p t3n t4p t4n outp outn vocm vicm vbn vbc vbp
 +      p1 p2 s0 s0a s1 s1a e2 o2 e2a o2a d0 d1 d2e d2o kp kpa kc rst rst_b zp_acc
 

@@ -6,7 +6,8 @@
 
 The run folder build/blocks/BENCH/CORNER receives corner.inc (kit libraries,
 temperature, supply and every leaf netlist), the kit's .spiceinit and a copy of
-the deck, which includes corner.inc after its title line.
+the deck, which includes corner.inc after its title line, with the block
+benches' includes and the core netlists beside it.
 """
 
 import argparse
@@ -95,7 +96,7 @@ def main():
     if ends != 1:
         raise SystemExit(f"run_block: {deck.name} needs exactly one .end line")
     (folder / deck.name).write_text(text)
-    for helper in list(deck.parent.glob(f"{deck.stem}*.inc")) + list((ROOT / "spice").glob("*.spice")):
+    for helper in list((ROOT / "benches/blocks").glob("*.inc")) + list((ROOT / "spice").glob("*.spice")):
         shutil.copy(helper, folder / helper.name)
 
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent))

@@ -137,11 +137,11 @@ C {sg13g2_pr/cap_cmim.sym} 620 780 0 0 {name=C2 model=cap_cmim w=\{5.8u*sqrt(k)\
 C {lab_pin.sym} 620 750 0 1 {name=l20a sig_type=std_logic lab=outn}
 C {lab_pin.sym} 620 810 0 1 {name=l20b sig_type=std_logic lab=cmfb}
 T {sense cap, equal to C1} 660 820 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 780 0 0 {name=C3 model=cap_cmim w=\{5.8u*sqrt(k)\} l=\{5.8u*sqrt(k)\} m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 780 0 0 {name=C3 model=cap_cmim w=\{2.9u*sqrt(k)\} l=\{2.9u*sqrt(k)\} m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 750 0 1 {name=l21a sig_type=std_logic lab=sp}
 C {lab_pin.sym} 1040 810 0 1 {name=l21b sig_type=std_logic lab=bp}
-T {refresh cap equal to the sense cap: the CM settles in about four periods} 1080 820 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1460 780 0 0 {name=C4 model=cap_cmim w=\{5.8u*sqrt(k)\} l=\{5.8u*sqrt(k)\} m=1 spiceprefix=X}
+T {refresh cap a quarter of the sense cap: it loads the output in every correct slot} 1080 820 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1460 780 0 0 {name=C4 model=cap_cmim w=\{2.9u*sqrt(k)\} l=\{2.9u*sqrt(k)\} m=1 spiceprefix=X}
 C {lab_pin.sym} 1460 750 0 1 {name=l22a sig_type=std_logic lab=sn}
 C {lab_pin.sym} 1460 810 0 1 {name=l22b sig_type=std_logic lab=bn}
 T {refresh cap, equal to C3} 1500 820 0 0 0.15 0.15 {}

@@ -2,10 +2,7 @@
 * ==============================================================================
 * bias_tran.sp  zp_bias settling, bias_ok, pd current, vocm drift
 * ==============================================================================
-* Run from a folder that holds corner.inc (models, .param vdd, .temp) and
-* zp_bias.spice.
 .include corner.inc
-.include zp_bias.spice
 .param tfall=1u
 .param tload=2.5u
 .param tend=4u

@@ -2,18 +2,11 @@
 * ==============================================================================
 * delay_line.sp  summer and three delay stages, stage errors
 * ==============================================================================
-* Run from a folder that holds corner.inc (models, .param vdd, .temp), the
-* netlists of zp_bias, zp_ota, zp_adb and zp_sumdelay, and lines_ideal.inc.
-* delay_line_post.py reads the S lines of the log and prints the figures.
 .include corner.inc
-.include zp_bias.spice
-.include zp_ota.spice
-.include zp_adb.spice
-.include zp_sumdelay.spice
 .include lines_ideal.inc
 .param amplitude=0.15
-.param tsteady=645n
-.param tstop=1345n
+.param tsteady=1145n
+.param tstop=1845n
 
 * ------------------------------------------------------------------------------
 * Supply and bias
@@ -45,21 +38,36 @@ xd4  vdd 0 t3p t3n t4p t4n vocm vicm vbn vbc vbp p1 p2 p1a e1 o1 e2 o2 e2a o2a r
 * ------------------------------------------------------------------------------
 * Accumulator taps
 * ------------------------------------------------------------------------------
-* Each tap sees an empty capacitor of the accumulator's size from c3 on, which
-* is cleared to vicm in c0 and c1.
-.subckt tapload tap vicm s0 d0 c=0.8p
-xs   tap s0 node 0 sg13_lv_nmos w=10u l=0.13u ng=2
-xr   node d0 vicm 0 sg13_lv_nmos w=4u l=0.13u ng=1
+* Each branch capacitor is empty when it connects: branches 0 and 2 connect
+* at c3 (s0), branch 1 at c4 (s1). Values are the b' taps at 38.3 fF a unit,
+* switches as drawn in zp_acc. The dump goes to a bench source, because the
+* bench has no accumulator opamp to take the charge off vocm.
+vdump  dump 0 0.6
+.subckt tapload tap dump vicm s d c=1p w=10u
+xs   tap s node 0 sg13_lv_nmos w={w} l=0.13u ng=2
+xr   node d dump 0 sg13_lv_nmos w=4u l=0.13u ng=1
 cl   node vicm {c}
 .ends
-xa1p t1p vicm s0 d0 tapload c=1.4p
-xa1n t1n vicm s0 d0 tapload c=1.4p
-xa2p t2p vicm s0 d0 tapload c=0.8p
-xa2n t2n vicm s0 d0 tapload c=0.8p
-xa3p t3p vicm s0 d0 tapload c=0.8p
-xa3n t3n vicm s0 d0 tapload c=0.8p
-xa4p t4p vicm s0 d0 tapload c=0.8p
-xa4n t4n vicm s0 d0 tapload c=0.8p
+xb01p t1p dump vicm s0 d0 tapload c=0.689p w=6.2u
+xb01n t1n dump vicm s0 d0 tapload c=0.689p w=6.2u
+xb21p t1p dump vicm s0 d0 tapload c=1.340p w=12u
+xb21n t1n dump vicm s0 d0 tapload c=1.340p w=12u
+xb11p t1p dump vicm s1 d1 tapload c=1.072p w=9.5u
+xb11n t1n dump vicm s1 d1 tapload c=1.072p w=9.5u
+xb02p t2p dump vicm s0 d0 tapload c=1.111p w=10.1u
+xb02n t2n dump vicm s0 d0 tapload c=1.111p w=10.1u
+xb22p t2p dump vicm s0 d0 tapload c=0.383p w=3.5u
+xb22n t2n dump vicm s0 d0 tapload c=0.383p w=3.5u
+xb12p t2p dump vicm s1 d1 tapload c=0.843p w=7.5u
+xb12n t2n dump vicm s1 d1 tapload c=0.843p w=7.5u
+xb03p t3p dump vicm s0 d0 tapload c=0.479p w=4u
+xb03n t3n dump vicm s0 d0 tapload c=0.479p w=4u
+xb13p t3p dump vicm s1 d1 tapload c=0.192p w=2u
+xb13n t3n dump vicm s1 d1 tapload c=0.192p w=2u
+xb04p t4p dump vicm s0 d0 tapload c=0.038p w=1u
+xb04n t4n dump vicm s0 d0 tapload c=0.038p w=1u
+xb14p t4p dump vicm s1 d1 tapload c=0.038p w=1u
+xb14n t4n dump vicm s1 d1 tapload c=0.038p w=1u
 
 * ------------------------------------------------------------------------------
 * Bench-only operating point of each CMFB node
@@ -77,26 +85,27 @@ ecm4   cm4 0 vol='v(vbn) + 10*((v(t4p) + v(t4n))/2 - v(vocm))'
 lcm4   cm4 xd4.x1.cmfb 1k
 
 .option num_threads=1 method=gear reltol=1e-3
-.save v(xp) v(xn) v(t1p) v(t1n) v(t2p) v(t2n) v(t3p) v(t3n) v(t4p) v(t4n)
-.tran 0.05n {tstop}
+.save v(vocm) v(vicm) v(xp) v(xn) v(t1p) v(t1n) v(t2p) v(t2n) v(t3p) v(t3n) v(t4p) v(t4n)
+.tran 1n {tstop}
 
 .control
 run
 rusage time traniter tranpoints
 linearize v(xp) v(xn) v(t1p) v(t1n) v(t2p) v(t2n) v(t3p) v(t3n) v(t4p) v(t4n)
-let dt = 0.05n
+* samples on the 1 ns grid of linearize
+let dt = 1n
 let periods = floor(length(v(xp))*dt/50n)
-if periods < 26
+if periods < 36
   echo "delay_line: transient ended early"
   quit 1
 end
 
-* one line per period m: values just before the bottom plates open
-* (50 ns m + 0.3 ns), and the common mode at the end of the predict slot
+* one line per period m: values 0.35 ns before the bottom plates open, and
+* the common mode 0.35 ns before the predict slot ends
 let m = 1
 while m < periods
-  let ic = floor((m*50n + 0.3n)/dt + 0.5)
-  let ip = floor((m*50n - 24.6n)/dt + 0.5)
+  let ic = floor(m*50n/dt + 0.5)
+  let ip = floor((m*50n - 25n)/dt + 0.5)
   let x = v(xp)[ic] - v(xn)[ic]
   let d1 = v(t1p)[ic] - v(t1n)[ic]
   let d2 = v(t2p)[ic] - v(t2n)[ic]
@@ -110,7 +119,8 @@ while m < periods
   let q2 = (v(t2p)[ip] + v(t2n)[ip])/2
   let q3 = (v(t3p)[ip] + v(t3n)[ip])/2
   let q4 = (v(t4p)[ip] + v(t4n)[ip])/2
-  echo "S $&m $&x $&d1 $&d2 $&d3 $&d4 $&c1 $&c2 $&c3 $&c4 $&q1 $&q2 $&q3 $&q4"
+  let early = v(t1p)[ic - 4] - v(t1n)[ic - 4]
+  echo "S $&m $&x $&d1 $&d2 $&d3 $&d4 $&c1 $&c2 $&c3 $&c4 $&q1 $&q2 $&q3 $&q4 $&early"
   let m = m + 1
 end
 .endc

@@ -20,7 +20,7 @@ PERIOD = 50e-9
 # drawn ratios to C_F (model/coeffs.py), signs restored
 TAPS = np.array([-4.4562, 6.0400, -2.9377, 0.9148]) / 10.0
 X_GAIN = 5.0 / 10.0
-FIRST = 8            # periods after the reset, left out of the fit
+FIRST = 16           # periods after the reset, left out of the fit
 
 
 def fail(message):
@@ -43,7 +43,7 @@ def main():
     for line in text.splitlines():
         if line.startswith("S "):
             fields = line.split()
-            if len(fields) != 15:
+            if len(fields) != 16:
                 fail(f"garbled sample line: {line!r}")
             try:
                 rows.append([float(v) for v in fields[1:]])
@@ -54,6 +54,7 @@ def main():
     data = np.array(rows)
     x, taps = data[:, 1], data[:, 2:6]
     correct_cm, predict_cm = data[:, 6:10], data[:, 10:14]
+    early = data[:, 14]
 
     # stage inputs at period m and outputs at m+1
     ideal = X_GAIN * x - taps @ TAPS
@@ -67,6 +68,10 @@ def main():
         print(f"{name}_err_alternating = {alpha - beta:.3e}")
         print(f"{name}_err_tone = {abs(tone):.3e}")
         print(f"{name}_err_tone_deg = {np.degrees(np.angle(tone)):.1f}")
+
+    # t1 movement over the last 4 ns of phi2, relative to the 0.3 V peak
+    drift = np.abs(taps[FIRST:, 0] - early[FIRST:]).max() / 0.3
+    print(f"t1_last_4ns_rel = {drift:.2e}")
 
     # common mode over the last half of the run, each slot
     half = len(data) // 2

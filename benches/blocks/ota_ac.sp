@@ -2,12 +2,9 @@
 * ==============================================================================
 * ota_ac.sp  zp_ota gain, GBW, vicm and output window
 * ==============================================================================
-* Run from a folder that holds corner.inc (models, .param vdd, .temp),
-* zp_bias.spice and zp_ota.spice. Two opamps are measured: k = 4 (t3, t4)
-* into 1.4 pF and k = 16 (summer) into 3 pF per side.
+* Two opamps are measured: k = 4 (t3, t4) into 1.4 pF and k = 16 (summer)
+* into 3 pF per side.
 .include corner.inc
-.include zp_bias.spice
-.include zp_ota.spice
 .param outcm=0.6
 
 * ------------------------------------------------------------------------------
@@ -51,7 +48,7 @@ let supply_ma = -1e3*i(vdd)
 echo supply_ma = $&supply_ma
 
 * gain over +/- 0.2 V per side around outcm
-dc vid -40m 40m 0.05m
+dc vid -20m 20m 0.05m
 let vod = v(sp) - v(sn)
 let gain = deriv(vod)
 meas dc a0 find gain when vod=0
