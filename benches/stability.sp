@@ -386,8 +386,8 @@ xyp   bp sp on vss onsw w=12u
 xyn   bn sn on vss onsw w=12u
 xkp   sp vgp on vss onsw w=8u
 xkn   sn vgn on vss onsw w=8u
-xcep  ep vgp unitcap n=12
-xcen  en vgn unitcap n=12
+xcep  ep vgp unitcap n=24
+xcen  en vgn unitcap n=24
 xep   ep vicm on vss onsw w=8u
 xen   en vicm on vss onsw w=8u
 xwb1  bp vss cparasitic c=15f
@@ -414,8 +414,8 @@ xyp   bp sp on vss onsw w=12u
 xyn   bn sn on vss onsw w=12u
 xkp   sp ep on vss onsw w=12u
 xkn   sn en on vss onsw w=12u
-xcep  ep vgp unitcap n=12
-xcen  en vgn unitcap n=12
+xcep  ep vgp unitcap n=24
+xcen  en vgn unitcap n=24
 xwb1  bp vss cparasitic c=15f
 xwb2  bn vss cparasitic c=15f
 xws1  sp vss cparasitic c=20f

@@ -20,4 +20,4 @@ T {a} 5 18.75 0 0 0.15 0.15 {}
 T {b} 5 -27.5 0 0 0.15 0.15 {}
 T {@name} 15 -20 0 0 0.2 0.2 {}
 T {@symname} 15 0 0 0 0.2 0.2 {}
-T {12.000 u} 15 10 0 0 0.2 0.2 {}
+T {24.000 u} 15 10 0 0 0.2 0.2 {}

@@ -33,12 +33,12 @@ C {lab_pin.sym} 780 0 0 0 {name=l3g lab=r1}
 C {lab_pin.sym} 820 30 0 1 {name=l3d lab=vref}
 C {lab_pin.sym} 820 0 0 1 {name=l3b lab=vdd}
 T {1:1 copy into the reference diode} 860 -20 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M4 l=1u w=0.475u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M4 l=1u w=0.49u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l4d lab=vref}
 C {lab_pin.sym} 1180 0 0 0 {name=l4g lab=vref}
 C {lab_pin.sym} 1220 30 0 1 {name=l4s lab=vss}
 C {lab_pin.sym} 1220 0 0 1 {name=l4b lab=vss}
-T {reference diode, W sets the line level (0.05 um is about 60 mV of line)} 1260 -20 0 0 0.18 0.18 {}
+T {reference diode, W sets the line level (0.05 um is about 60 mV of line); 0.49 um keeps ff_hot under 1.6 V} 1260 -20 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M5 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l5d lab=oa}
 C {lab_pin.sym} -20 300 0 0 {name=l5g lab=m}
@@ -120,10 +120,11 @@ C {lab_pin.sym} 1620 930 0 1 {name=l16s lab=vss}
 C {lab_pin.sym} 1620 900 0 1 {name=l16b lab=vss}
 T {vboost to vss in power-down} 1660 880 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CD model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1170 0 1 {name=lcdp lab=vboost}
-C {lab_pin.sym} 0 1230 0 1 {name=lcdm lab=vss}
-T {15 pF reservoir for the recharge peaks that follow each shared fall} 40 1180 0 0 0.18 0.18 {}
+C {lab_pin.sym} 0 1170 0 1 {name=lcdp lab=vss}
+C {lab_pin.sym} 0 1230 0 1 {name=lcdm lab=vboost}
+T {15 pF reservoir for the recharge peaks that follow each shared fall; series resistor on vss} 40 1180 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 400 1200 0 0 {name=CC model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
-C {lab_pin.sym} 400 1170 0 1 {name=lccp lab=o}
-C {lab_pin.sym} 400 1230 0 1 {name=lccm lab=vboost}
-T {40 fF from the pass gate to vboost, damps the loop} 440 1180 0 0 0.18 0.18 {}
+C {lab_pin.sym} 400 1170 0 1 {name=lccp lab=vboost}
+C {lab_pin.sym} 400 1230 0 1 {name=lccm lab=o}
+T {40 fF from the pass gate to vboost, damps the loop. The series resistor sits on vboost, the node
+held by CD, never on the high-impedance gate node o.} 440 1180 0 0 0.18 0.18 {}

@@ -143,9 +143,10 @@ def cpu_seconds(folder):
     text = (folder / "run.log").read_text(errors="replace")
     found = re.findall(r"Total analysis time \(seconds\) = ([0-9.]+)", text)
     points = re.findall(r"Transient timepoints = ([0-9]+)", text)
-    if not found or not points:
+    iterations = re.findall(r"Transient iterations = ([0-9]+)", text)
+    if not found or not points or not iterations:
         fail(f"{folder / 'run.log'} has no rusage figures")
-    return float(found[-1]), int(points[-1])
+    return float(found[-1]), int(points[-1]), int(iterations[-1])
 
 
 def main():
@@ -176,7 +177,7 @@ def main():
     boost = column["vboost"][window]
     worst, forward = stress(time, column, args.vdd)
     others, bench = soa_reports(args.folder)
-    cpu, points = cpu_seconds(args.folder)
+    cpu, points, iterations = cpu_seconds(args.folder)
 
     print(f"line pattern errors    = {len(errors)}" + (f"  ({', '.join(errors[:6])})" if errors else ""))
     print(f"least gap              = {gap * 1e9:.3f} ns")
@@ -188,12 +189,13 @@ def main():
     print(f"largest device voltage = {worst:.3f} V (probed boosters, accepted points)")
     print(f"largest forward bias   = {forward:.3f} V (line or vboost over x)")
     print(f"SOA reports            = {others} (bench device {bench}, so the check is live)")
-    print(f"run                    = {cpu:.1f} s CPU, {points} time points")
+    print(f"run                    = {cpu:.1f} s CPU, {points} time points, {iterations} iterations")
     if args.short:
-        short_cpu, short_points = cpu_seconds(args.short)
+        short_cpu, short_points, short_iterations = cpu_seconds(args.short)
         periods = (time[-1] - WINDOW_START) / PERIOD
         print(f"per input period       = {(cpu - short_cpu) / periods:.2f} s CPU, "
-              f"{(points - short_points) / periods:.0f} time points")
+              f"{(points - short_points) / periods:.0f} time points, "
+              f"{(iterations - short_iterations) / periods:.0f} iterations")
     return 1 if errors else 0
 
 
