@@ -191,30 +191,43 @@ def known_lines(gap_shift=0.0):
 
 def test_gap_and_advance_of_known_lines():
     time, clk, waves = known_lines()
-    gap, advance, _ = lines.cluster_timing(time, clk, waves, {"b"})
+    gap, advance, _ = lines.cluster_timing(time, clk, waves, {"b": ["a"]}, 0.12)
     assert gap == pytest.approx(0.4e-9, abs=2e-12)
     assert advance == pytest.approx(0.3e-9, abs=2e-12)
 
 
 def test_swapped_fall_order_gives_negative_advance():
     time, clk, waves = known_lines()
-    gap, advance, _ = lines.cluster_timing(time, clk, waves, {"a"})
+    gap, advance, _ = lines.cluster_timing(time, clk, waves, {"a": ["b"]}, 0.12)
     assert advance == pytest.approx(-0.3e-9, abs=2e-12)
 
 
 def test_late_fall_shrinks_the_gap():
     time, clk, waves = known_lines(gap_shift=-0.5e-9)
-    gap, _, _ = lines.cluster_timing(time, clk, waves, {"b"})
+    gap, _, _ = lines.cluster_timing(time, clk, waves, {"b": ["a"]}, 0.12)
     assert gap == pytest.approx(-0.1e-9, abs=2e-12)
 
 
 def test_line_timing_rejects_bad_input():
     time, clk, waves = known_lines()
     with pytest.raises(MeasureError):
-        lines.cluster_timing(time, clk, waves, {"nope"})
+        lines.cluster_timing(time, clk, waves, {"nope": ["a"]}, 0.12)
     waves["a"] = np.zeros_like(time)
     with pytest.raises(MeasureError):
-        lines.cluster_timing(time, clk, waves, {"b"})
+        lines.cluster_timing(time, clk, waves, {"b": ["a"]}, 0.12)
+
+
+def test_gap_is_read_at_the_low_level():
+    """A slow fall reads a shorter gap at a low crossing level than at half swing."""
+    period = lines.CLK_PERIOD
+    time = np.arange(0, 3 * period, 1e-12)
+    clk = line(time, [0, period, 2 * period], [period / 2, 1.5 * period, 2.5 * period], 1.2)
+    ramp = np.clip((period + 0.9e-9 - time) / 0.4e-9, 0, 1) * 1.54
+    ramp[time < period] = 1.54
+    early = line(time, [-1.0], [period + 0.2e-9], 1.54)
+    rising = line(time, [period + 1.1e-9], [2 * period + 0.7e-9], 1.54)
+    gap, _, _ = lines.cluster_timing(time, clk, {"a": ramp, "b": early, "c": rising}, {"b": ["a"]}, 0.12)
+    assert gap == pytest.approx(1.1e-9 - (0.9e-9 - 0.4e-9 * 0.12 / 1.54), abs=3e-12)
 
 
 @pytest.mark.parametrize("order", [1, -1])

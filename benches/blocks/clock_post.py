@@ -9,6 +9,11 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from measure import lines as line_timing  # noqa: E402
+from measure.wrdata import MeasureError  # noqa: E402
+
 TCLK = 25e-9 / 3
 PERIOD = 50e-9
 WINDOW_START = 350e-9
@@ -71,29 +76,6 @@ def pattern_errors(time, column, clock_edges, vdd):
     errors = [f"{name} slot {(best + i) % 12}" for name in SLOTS for i in range(len(clock_edges))
               if high[name][i] != (((best + i) % 12) in SLOTS[name])]
     return errors
-
-
-def gap_and_advance(time, column, clock_edges, vdd):
-    lines = {name: column[name] for name in BOOSTED + list(SUPPLY_LINES)}
-    falls = {name: crossings(time, wave, 0.1 * vdd, False) for name, wave in lines.items()}
-    rises = {name: crossings(time, wave, 0.1 * vdd, True) for name, wave in lines.items()}
-    gap = np.inf
-    for edge in clock_edges:
-        last_fall = max((t for f in falls.values() for t in f if edge <= t < edge + 0.6 * TCLK), default=None)
-        first_rise = min((t for r in rises.values() for t in r if edge <= t < edge + 0.6 * TCLK), default=None)
-        if last_fall is not None and first_rise is not None:
-            gap = min(gap, first_rise - last_fall)
-    advance = np.inf
-    for early, normals in ADVANCED.items():
-        early_falls = crossings(time, lines[early], 0.5 * lines[early].max(), False)
-        for name in normals:
-            for t_normal in crossings(time, lines[name], 0.5 * lines[name].max(), False):
-                if t_normal < WINDOW_START or not len(early_falls):
-                    continue
-                nearest = early_falls[np.argmin(np.abs(early_falls - t_normal))]
-                if abs(nearest - t_normal) < 0.5 * TCLK:
-                    advance = min(advance, t_normal - nearest)
-    return gap, advance
 
 
 def high_level(time, column):
@@ -161,7 +143,11 @@ def main():
     if len(clock_edges) < 12:
         fail("fewer than twelve clk edges after start-up")
     errors = pattern_errors(time, column, clock_edges, args.vdd)
-    gap, advance = gap_and_advance(time, column, clock_edges, args.vdd)
+    try:
+        lines = {name: column[name] for name in BOOSTED + list(SUPPLY_LINES)}
+        gap, advance, _ = line_timing.cluster_timing(time, column["clk"], lines, ADVANCED, 0.1 * args.vdd, WINDOW_START)
+    except MeasureError as error:
+        fail(str(error))
     low, high = high_level(time, column)
     window = time >= WINDOW_START
     kc_rises = crossings(time, column["kc"], 0.75, True)
