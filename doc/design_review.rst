@@ -129,3 +129,146 @@ shortest run that shows it.
      - serious
      - Held. The stability bench runs every summer, delay and accumulator loop in its predict and correct states with that state's own load, and each row takes the least margin.
      - stability bench; the first-pass networks gave 49.8 deg for the delay block in predict (light load) against 100.6 deg in correct, which confirms the case; open.
+
+3. Findings on the first cut
+------------------------------------------------------------------------------
+
+The first transistor-level cut was read against the plan, and short runs at
+the named corners checked each case. The table gives each finding with the
+repair taken into the second cut and its covering run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 24 18 14
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run or test
+     - Result so far
+   * - F1
+     - The whole macro cost about 106 s of CPU per input period (about 1,700 time points), so the 5.45 us SFDR run needed about 3.2 h a corner.
+     - blocking
+     - Lines change at three shared instants, boosters timed by two shared signals, at most about 450 clock-system transistors, reltol chosen by measurement.
+     - cpu_s_per_period printed by the sfdr and wakeup benches; CI time per bench
+     - @F1@
+   * - F2
+     - P-CDS was first order in 1/A: the main capacitor met the uncleared opamp input in predict, about 4e-3 error at the tone.
+     - blocking
+     - Predict capacitor of half the main one; opamp inputs and predict capacitor cleared while idle.
+     - benches/blocks/delay_line.sp (complex error at the tone, steady and alternating input)
+     - @F2@
+   * - F3
+     - vicm came out at 0.82 V, so the cascode was in triode at ff_hot and A0 over the swing fell to 21 dB.
+     - blocking
+     - Input pair lengthened, replica vicm within 50 mV of 0.60 V (ss_cold) and 0.45 V (ff_hot); A0 of 40 dB at tt and 35 dB at every corner over +/- 0.2 V.
+     - benches/blocks/ota_ac.sp; the stability bench prints vicm, A0 and the output window
+     - @F3@
+   * - F4
+     - The boosters fed from vicm and overstressed: lines of 1.75 to 2.14 V, 1.71 V on the CMFB switches, a forward-biased pass-device junction.
+     - blocking
+     - Buffered vboost (zp_vboost) feeding only the boosters, lines regulated within the kit's 1.6 V limit, CMFB switches near a rail unboosted, pass-device bulk on its source.
+     - soa_reports and soa_reports_high_supply (wakeup bench, SWSOA = 1, live probe); clock bench
+     - @F4@
+   * - F5
+     - The accumulator's branch reset had tau of 5.5 ns at ss_cold, leaving 0.4 to 5.3% per branch.
+     - serious
+     - Reset tau of 1.6 ns or less at ss_cold.
+     - settle bench prints each branch's reset residual
+     - @F5@
+   * - F6
+     - The accumulator's correct slot settled with tau of 2.0 ns at ss_cold.
+     - serious
+     - Shorter load device, C_e of 12 units, more gm; correct-slot tau of 1.0 ns or less.
+     - acc_settling, 40 samples at ss_cold
+     - @F6@
+   * - F7
+     - The output common mode moved 48 mV between predict and correct.
+     - serious
+     - Output common mode within 5 mV across the two slots.
+     - benches/blocks/delay_line.sp prints the common mode in each slot
+     - @F7@
+   * - F8
+     - bias_ok was a fixed 0.55 us timer while the lines settled in 4 to 5 us, and vocm moved from 0.546 to 0.683 V.
+     - serious
+     - Every line within 0.5% by 1 us at ss_cold, bias_ok after that with margin, vocm within 20 mV of 0.60 V.
+     - benches/blocks/bias_tran.sp; wakeup bench; crossing runs
+     - @F8@
+   * - F9
+     - The dl_rst switches had 0.25 V of gate drive at ss_cold, because the rst booster could not charge in power-down.
+     - serious
+     - Reset switches as CMOS pairs on rst and rst_b, full drive from power-down.
+     - wakeup bench
+     - @F9@
+   * - F10
+     - The measurement tests missed a swapped edge and a wrong order.
+     - serious
+     - Tests for each case: worst-of-two record, read instant, gain from the point record, bin 71, least margin in both orders, line gap and advance on a known waveform.
+     - tests/test_record.py, tests/test_measure.py
+     - Each of the four record mutations and a swapped least-margin order fails a test; the line gap, advance, SOA count and rusage readers have known-answer tests (tests/test_measure.py and tests/test_record.py, 46 cases).
+   * - F11
+     - The stability bench never converged, on a bench-only inductor and node, while the pending list blamed the bias.
+     - serious
+     - A hand-written stability deck with Tian's two injections at each opamp output and bench-only DC paths that are open at loop frequencies.
+     - stability bench at every corner
+     - @F11@
+   * - F12
+     - Benches and records did not describe the core (clock loads, includes, empty files, datasheet figures, CI minutes).
+     - minor
+     - Each repaired: block benches from make block, empty files removed, datasheet figures from their sources, minutes from measured times.
+     - make block; CI log
+     - @F12@
+
+4. Findings on the revised plan
+------------------------------------------------------------------------------
+
+The revised plan was read once more, with switch resistance on the kit's
+corners and the filter's own transient in an ideal model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 24 18 14
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run or test
+     - Result so far
+   * - V1
+     - A line at VDD + 0.4 V gave 594 to 951 ohm at 0.80 V, ss, -20 C, 1.08 V, too slow for the 1 ns correct slot.
+     - serious
+     - Lines regulated to an absolute 1.50 to 1.58 V, switches on the upper part of the swing sized for their slot.
+     - clock bench (level and switch resistance at 1.08 and 1.32 V); SOA rows
+     - @V1@
+   * - V2
+     - 100 uA of booster charge at six instants a period could droop vboost by 42 mV.
+     - serious
+     - Bootstrap capacitors recharge from vboost over each line's low time; droop of 5 mV or less.
+     - clock bench prints the largest droop of vboost
+     - @V2@
+   * - V3
+     - The SFDR record could start before valid, 4 to 12 running periods in, costing up to 20 dB.
+     - serious
+     - Record from valid; until zp_seq exists dl_rst is released 1.5 us after pd falls and the record starts 24 periods later.
+     - sfdr bench prints record_start_us and periods_before_record
+     - @V3@
+   * - V4
+     - The capacitor count left out branch 2's second bank and the predict copies.
+     - serious
+     - The accumulator predicts with its own branch capacitors, predict copies only in the delay stages and summer, budget 650 units per side.
+     - model/coeffs.py prints the count; tests/test_coeffs.py
+     - 564 units per side with both banks of branch 2 and every predict copy, against 650 (model/coeffs.py).
+   * - V5
+     - 150 plus 12 per booster within 400 transistors allowed 20 lines where about 22 are needed.
+     - minor
+     - About 450 transistors for the clock system.
+     - transistor count in the README; cost per period
+     - @V5@
+   * - V6
+     - The accumulator had no slot for a separate input short, and the output is not a staircase in every slot.
+     - minor
+     - No separate short; the output is valid in c1, c3 and c5 and held on its load in between.
+     - sfdr slot-mean record
+     - @V6@

@@ -1,7 +1,8 @@
 # zanli-polyphase design failures
 
 Each entry gives what failed, its cause and the fix, with the run that showed it. Runs are
-schematic runs at tt unless a corner is named.
+schematic runs at tt unless a corner is named. Sections 1 to 4 hold the first cut, sections 5 to 9
+the second.
 
 ## 1. Opamps
 
@@ -50,3 +51,52 @@ schematic runs at tt unless a corner is named.
 | A line rose before another fell (lean booster) | the pre-drive opened as soon as the inverted input fell | a weak long-L pull-down delays the pre-drive by about 0.5 ns while the fall path stays fast; gap 0.44 ns, advance 0.27 ns at tt |
 | The boost fell to 0.22 V (tt) and 0.14 V (ss_cold) in the clock bench | the 28 boosters draw 95 to 132 uA from their reference, which sagged through 1 kohm | open: a buffered boost reference of its own |
 | Eight- and eleven-device boosters gave 0.24 and 0.10 V of boost | the pass device joined the bootstrap node to the line before the pre-drive had acted, and the kick came too early | a real delay between pre-drive and kick |
+
+## 5. Second cut: opamp and bias
+
+| failure | cause | fix |
+|---|---|---|
+| vicm followed the process only weakly and sat at 0.64 V at ff_hot (bias_tran.sp) | the replica tail voltage was I R_T with I from a moderate-inversion beta multiplier, which rose 2.4 times from ss_cold to ff_hot | beta multiplier in weak inversion, R_T lowered; vicm is still 0.60 V at ff_hot (open) |
+| The reference took 0.4 us to start at ss_cold | a 0.3/10 um start-up pull-up fought a static pull-down, and L = 3 um mirrors loaded the gate line with about 9 pF | start-up as a NOR of pd and a current sense, mirrors at L = 1 um |
+| bias_ok rose before vbc and vbp had settled at ff_hot | the timer tracked the slowest line in the wrong direction over the corners | faster lines and a timer of 0.71 us (ff_hot) to 1.33 us (ss_cold), after the slowest line in each case |
+| 10.9 uA powered-down supply at ff_hot | subthreshold leakage of the wide reference device and the vbp sink | series switches on pdb; 0.30 uA at ff_hot |
+| Output common mode 0.66 to 0.71 V with the SC CMFB | the vbp diode did not carry the tail current, and the tail sat in triode | vbp from a half-opamp replica |
+| CMFB lost the output common mode at ss_cold | the vocm refresh switch had its gate at 1.08 V with vocm near 0.64 V | vocm-side refresh switches of zp_ota on the boosted p1a (port ph1b); zp_ota_acc uses NMOS/PMOS pairs |
+| SC CMFB of zp_ota_acc latched with its outputs near VDD | NMOS-only switches on VDD-level phases cannot pass an output above VDD - Vth | gate pairs on the vocm and output side |
+| A0 over +/-0.2 V only 30.4 dB at ff_hot (ota_ac.sp) | the tail and input-drain levels are I R products that rise at ff_hot, so the cascode leaves saturation near 0.4 V | a tail replica on vbn met the open-loop rows but added about 1e-3 of stage error, so it was not kept (open) |
+| vocm 0.636 to 0.669 V at ss and 0.542 to 0.560 V at ff over supply and temperature | two NMOS diodes on a divider move about 30 mV each with the process, and I R adds no process term | open: no combination of diode Vgs, I R and vdd held it within +/-20 mV |
+| Accumulator opamp got 1.10 mA instead of about 2.1 mA at ss_cold, so acc_settling read 7.42 ns | the weak-inversion reference current falls with temperature | accumulator C_e raised from 12 to 24 units: 6.91 ns at ss_cold (one nominal sample) |
+
+## 6. Second cut: summer and delay stages
+
+| failure | cause | fix |
+|---|---|---|
+| P-CDS first order: predict closed the main capacitor onto the uncleared opamp input | design of the first cut | a predict copy on the main capacitor's top plate, its bottom plates reaching the opamp input through one p1a switch that opens with C_e |
+| Stage gain error +0.7% in zp_adb | the predict top- and bottom-plate switches opened together on o1, so the top-plate charge reached the input after C_e was isolated | the p1a switch opens before o1 falls |
+| Summer output 4%, then 17% low, its inputs drifting 20 mV a period | the summer's input top plates were shorted only p to n, so nothing held their common mode | top plates and C_F go to vocm in predict, correct and reset |
+| Summer correct slot with tau near 6 ns, t1 still moving 1.6e-2 at the end of phi2 | C_e of 4 units against about 10 units of input gate (beta near 0.09), and 1.6 pF of CMFB capacitors on each output | summer C_e 16 units, refresh caps a quarter of the sense caps; t1 still moves 2.4e-3 in the last 4 ns (open) |
+| Delay stages stuck at 5e-4 to 1.5e-3 at the tone | the residual is the product of the predict error 1/(A beta_p) and the correct error, with beta_p near 0.3 at half-size predict copies | predict copies equal to the main capacitors (632, then 644 units per side) |
+| A clear of the opamp inputs in c0 raised the steady error to -1.2e-3 (bench-only lines) | the charge the previous predict leaves on the input is what makes the predict exact for a steady input | not kept |
+| Stage errors looked half as large over 27 periods as over 37 | after the operating point the common mode takes more than 25 periods to reach vocm | delay_line.sp runs 37 periods and fits from period 16 |
+
+## 7. Second cut: accumulator
+
+| failure | cause | fix |
+|---|---|---|
+| A bench source tied to xacc.x1.cmfb by name did nothing | ngspice makes a new top-level node of a hierarchical name in an element line; only expressions reach inner nodes | benches start with p1 and p2 both high for 0.3 ns; the stability bench uses opamp copies with the CMFB node brought out |
+| Correct slot bound by the opamp input capacitance (tau 1.06 ns at tt with a 400 um pair) | C_e/(C_e + C_in) near 0.15 | C_e raised to 24 units |
+| Held output in the predict slots 1.8% above the corrected value, its common mode 27 mV lower | channel charge of the 30 um kc switch | open; the record reads the correct slots |
+| compose read negative numbers as subtractions (acc_gain.sp) | ngspice parses "0 -0.0054" as one expression | negative values in parentheses |
+
+## 8. Second cut: clock system
+
+| failure | cause | fix |
+|---|---|---|
+| The Johnson counter advanced twice per clk period | masters opened one gate before the slaves closed | masters open on NOR(ck, ckn, ckr) |
+| "Timestep too small" at RC-timed instants (ss_cold, ff 1.08 V, tt in the whole core) | the RC delay nodes crossed their NAND threshold inside one large step, so a cascade of edges switched within it; the kit's 55 mohm series resistor of cap_cmim on floating plates made it worse | delay capacitors as gate capacitors, series resistors on driven plates, 55 fF on clk, a 0.1 ns step ceiling in long runs; timing the instants by gate delays from ck is the lasting fix (open) |
+| Line drain junction forward biased by 0.36 V at each fall | the bootstrap bottom plate fell faster than the loaded line | kick pull-down weakened; 0.27 V or less at every corner |
+| Lines overshoot by 40 to 60 mV at each rise, 1.64 to 1.69 V at ff_hot and at ss, -20 C, 1.32 V | the kick reaches the bootstrap capacitor before the pass device has shared its charge | level lowered by 18 mV; overshoot open |
+| Settled level 1.435 to 1.635 V over the corners | the vboost loop removes only about 60% of a supply step and its MOS diode reference moves about 40 mV with process and temperature | open |
+| vboost droops 14 to 28 mV after a shared fall | the bootstrap capacitors recharge within about 2 ns while the vboost loop answers in about 15 ns | open |
+| The clock system costs about 17 s of CPU per input period (clock.sp, reltol 1e-3) | 448 PSP devices at about 4.8 Newton iterations a point and 720 points a period | open: a generator of about 120 hand-drawn devices is the next step |
+| PSP reported SOA excesses of 1.8 to 2.8 V in logic cells on a 1.2 V supply | the reports include rejected Newton iterates | the benches count reports after the initial transient solution and also give the stress from the saved waveforms |
