@@ -272,3 +272,76 @@ corners and the filter's own transient in an ideal model.
      - No separate short; the output is valid in c1, c3 and c5 and held on its load in between.
      - sfdr slot-mean record
      - @V6@
+
+5. Review of the second cut's changes
+------------------------------------------------------------------------------
+
+The second cut departs from the plan in the points listed below. One reviewer
+who had no part in the design read them against the specification, the plan
+and the netlists, with one ngspice run of the clock bench, and reported the
+faults below. Each is open unless its fix is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 24 18 14
+
+   * - Id
+     - Change and failing case
+     - Severity
+     - Fix or reason for none
+     - Covering run or test
+     - Result so far
+   * - S1
+     - Predict copies equal to the main capacitors instead of about half (644 unit cells per side with the larger C_e). No fault shown; t1's load rises from 103.5 to 111 units per side.
+     - none
+     - kept
+     - model/coeffs.py, tests/test_coeffs.py
+     - 644 units per side against 650.
+   * - S2
+     - Summer C_e of 16 units: the summer's correct-slot crossover is still only 53 MHz at tt and 40 MHz at ss_cold (tau 3.0 and 4.0 ns), so t1 keeps about 1.4e-3 at the end of phi2 where 1e-4 is needed; a 26% kick at c4 needs tau of 1.9 ns or less.
+     - serious
+     - more beta times gm in the summer (C_e against a smaller input pair, or more current); not done
+     - stability bench (fc_sd_correct_mhz); benches/blocks/delay_line.sp (t1_last_4ns_rel)
+     - open
+   * - S3
+     - vboost in its own cell zp_vboost, holding (vdd + vboost)/2 at a MOS diode: the settled line level spans 1.455 to 1.598 V, lines overshoot to 1.656 V (ff_hot) and 1.687 V (ss, -20 C, 1.32 V) for 0.03 to 0.23 ns at each rise, and kc at 1.455 V gives 897 to 966 ohm on a 10/0.13 um switch at 0.8 V.
+     - serious
+     - regulate a replica line against a reference that does not move with process and temperature, aim near 1.53 V, remove the overshoot; not done
+     - benches/blocks/clock.sp; soa_reports rows
+     - open
+   * - S4
+     - Boosters without the shared pre-drive and kick signals: the 60 MHz lines (kc, kp, kpa) do not recharge their bootstrap capacitors within their 10 ns low time at ss_cold, and vboost ripples 22 to 41 mV, so kc's level, and the three branches' switch resistance, depends on the slot.
+     - serious
+     - pre-drive kc, kp and kpa to vdd or widen the recharge devices, and a faster vboost; not done
+     - benches/blocks/clock.sp
+     - open
+   * - S5
+     - A clock system of 448 transistors (zp_clkgen 324) with RC-timed instants: 17 s of CPU a period alone and about 30 s for the whole macro, over the 20 s budget; at ss_cold the rise comes 1.7 ns after the normal fall.
+     - blocking
+     - a generator of about 120 hand-drawn devices with instants timed by gate delays from ck; not done
+     - cpu_s_per_period of the sfdr and wakeup benches; clock.sp
+     - open
+   * - S6
+     - vocm-side CMFB refresh switches of zp_ota on p1a (port ph1b), refresh capacitors a quarter of the sense capacitors. No fault shown; the common mode settles in about 20 periods, before the record.
+     - none
+     - kept
+     - delay_line.sp common mode per slot
+     - 1.2 to 4.5 mV between slots at the three corners.
+   * - S7
+     - Stage currents of 2.0, 1.0, 0.5, 0.5 and 2.5 mA. No fault shown: about 7.3 mA at tt with the clock system's 0.29 mA.
+     - none
+     - kept
+     - idd_running
+     - see the wakeup rows
+   * - S8
+     - The settle bench drives zp_acc from hand-written line sources (kc at 1.54 V, a 7.73 ns read window), while the real ss_cold lines give 6.1 to 6.4 ns and kc at 1.455 V: the bench is optimistic.
+     - blocking
+     - drive zp_acc from the real clock system with zp_bias started from its operating point; not done, so acc_settling stays pending
+     - settle bench
+     - open
+   * - S9
+     - The whole-macro benches run with a 0.1 ns step ceiling, which alone forces about 500 points a period.
+     - serious
+     - instants timed by gate delays, then no ceiling (as S5)
+     - cpu_s_per_period of the sfdr and wakeup benches
+     - open
