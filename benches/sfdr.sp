@@ -56,11 +56,11 @@ vsoa   soa_gate 0 pwl(0 0 10n 0 10.1n 1.7 11n 1.7 11.1n 0)
 xsoaprobe 0 soa_gate 0 0 sg13_lv_nmos w=1u l=0.13u
 
 .param tstop=6.05u
-.param tmax=0.1n
+.param tmax=0.2n
 .tran 1n {tstop} 0 {tmax}
 .save v(inp) v(inn) v(outp) v(outn) v(dac_clk) v(xdut.kc) v(xdut.t1p) v(xdut.t1n)
 
-* reltol 1e-3 with a 0.1 ns step ceiling: the generator's RC-timed instants
+* reltol 1e-3 with a 0.2 ns step ceiling: the generator's RC-timed instants
 * fail with larger steps, and 1e-4 costs about twice the time
 .option reltol=1e-3
 

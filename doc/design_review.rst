@@ -158,49 +158,49 @@ repair taken into the second cut and its covering run.
      - blocking
      - Predict capacitor of half the main one; opamp inputs and predict capacitor cleared while idle.
      - benches/blocks/delay_line.sp (complex error at the tone, steady and alternating input)
-     - @F2@
+     - Predict copies and the p1a predict bus built in zp_sumdelay and zp_adb. Complex error at the tone at tt with half-size copies: summer 5.7e-3, t2 1.3e-3, t3 7.4e-4, t4 8.4e-4 (delay_line.sp); equal copies roughly halve the stage errors. Not met (3e-4 at tt); open.
    * - F3
      - vicm came out at 0.82 V, so the cascode was in triode at ff_hot and A0 over the swing fell to 21 dB.
      - blocking
      - Input pair lengthened, replica vicm within 50 mV of 0.60 V (ss_cold) and 0.45 V (ff_hot); A0 of 40 dB at tt and 35 dB at every corner over +/- 0.2 V.
      - benches/blocks/ota_ac.sp; the stability bench prints vicm, A0 and the output window
-     - @F3@
+     - vicm 0.617 V (tt), 0.640 V (ss_cold, met), 0.599 V (ff_hot, 0.45 V aim missed); A0 over +/- 0.2 V 39.8, 41.0 and 30.4 dB (ota_ac.sp): 40 dB at tt missed by 0.2 dB and 35 dB at ff_hot missed; open.
    * - F4
      - The boosters fed from vicm and overstressed: lines of 1.75 to 2.14 V, 1.71 V on the CMFB switches, a forward-biased pass-device junction.
      - blocking
      - Buffered vboost (zp_vboost) feeding only the boosters, lines regulated within the kit's 1.6 V limit, CMFB switches near a rail unboosted, pass-device bulk on its source.
      - soa_reports and soa_reports_high_supply (wakeup bench, SWSOA = 1, live probe); clock bench
-     - @F4@
+     - zp_vboost feeds only the boosters, pass-device bulk on its source, CMFB tail-side switches unboosted. Lines still peak at 1.60 to 1.69 V (clock.sp) and PSP reports SOA excesses, some from rejected Newton iterates; soa_reports rows pending; open.
    * - F5
      - The accumulator's branch reset had tau of 5.5 ns at ss_cold, leaving 0.4 to 5.3% per branch.
      - serious
      - Reset tau of 1.6 ns or less at ss_cold.
      - settle bench prints each branch's reset residual
-     - @F5@
+     - Reset residual 5.3e-5 % or less of the step on every branch (settle, ss_cold); met.
    * - F6
      - The accumulator's correct slot settled with tau of 2.0 ns at ss_cold.
      - serious
      - Shorter load device, C_e of 12 units, more gm; correct-slot tau of 1.0 ns or less.
      - acc_settling, 40 samples at ss_cold
-     - @F6@
+     - Correct-slot tau 1.23 ns and settle_ns 6.59 to 7.06 ns over the 40 samples at ss_cold with C_e of 24 units (CI settle run); acc_settling not met, and the line sources of the bench are optimistic (S8); open.
    * - F7
      - The output common mode moved 48 mV between predict and correct.
      - serious
      - Output common mode within 5 mV across the two slots.
      - benches/blocks/delay_line.sp prints the common mode in each slot
-     - @F7@
+     - 1.2 to 4.5 mV between slots on t1 to t4 at the three corners (delay_line.sp); met.
    * - F8
      - bias_ok was a fixed 0.55 us timer while the lines settled in 4 to 5 us, and vocm moved from 0.546 to 0.683 V.
      - serious
      - Every line within 0.5% by 1 us at ss_cold, bias_ok after that with margin, vocm within 20 mV of 0.60 V.
      - benches/blocks/bias_tran.sp; wakeup bench; crossing runs
-     - @F8@
+     - Every line within 0.5% by 0.85 us and bias_ok at 1.33 us at ss_cold, 0.96 us at tt, 0.71 us at ff_hot (bias_tran.sp); vocm within 20 mV at tt only (0.636 to 0.669 V at ss, 0.542 to 0.560 V at ff); open for vocm.
    * - F9
      - The dl_rst switches had 0.25 V of gate drive at ss_cold, because the rst booster could not charge in power-down.
      - serious
      - Reset switches as CMOS pairs on rst and rst_b, full drive from power-down.
      - wakeup bench
-     - @F9@
+     - dl_rst switches are NMOS/PMOS pairs on rst and rst_b, which zp_clkgen buffers from dl_rst also while pd is high; the wakeup run covers it.
    * - F10
      - The measurement tests missed a swapped edge and a wrong order.
      - serious
@@ -212,13 +212,13 @@ repair taken into the second cut and its covering run.
      - serious
      - A hand-written stability deck with Tian's two injections at each opamp output and bench-only DC paths that are open at loop frequencies.
      - stability bench at every corner
-     - @F11@
+     - Operating point converges at tt, ss_cold and ff_hot; pm_summer 77.5 / 77.5 / 80.0 deg, pm_delay 59.9 / 60.9 / 58.6 deg, pm_accumulator 71.7 / 70.9 / 83.4 deg, pm_common_mode 112 deg at tt and ss_cold with no crossover of the accumulator CMFB loop at ff_hot (stability, design runs); pm_common_mode open.
    * - F12
      - Benches and records did not describe the core (clock loads, includes, empty files, datasheet figures, CI minutes).
      - minor
      - Each repaired: block benches from make block, empty files removed, datasheet figures from their sources, minutes from measured times.
      - make block; CI log
-     - @F12@
+     - make block runs every block bench at a named corner; the empty sparse files are removed; datasheet figures taken from model/coeffs.py and the named runs; sfdr and wakeup minutes set from the estimated cost, 95 and 60.
 
 4. Findings on the revised plan
 ------------------------------------------------------------------------------
@@ -241,19 +241,19 @@ corners and the filter's own transient in an ideal model.
      - serious
      - Lines regulated to an absolute 1.50 to 1.58 V, switches on the upper part of the swing sized for their slot.
      - clock bench (level and switch resistance at 1.08 and 1.32 V); SOA rows
-     - @V1@
+     - Settled level 1.503 to 1.562 V at tt, 1.435 to 1.553 V at ss_cold (kc 10/0.13 um at 0.8 V: 890 to 973 ohm), 1.561 to 1.589 V at ff_hot (clock.sp, reltol 1e-4); not met; open (S3).
    * - V2
      - 100 uA of booster charge at six instants a period could droop vboost by 42 mV.
      - serious
      - Bootstrap capacitors recharge from vboost over each line's low time; droop of 5 mV or less.
      - clock bench prints the largest droop of vboost
-     - @V2@
+     - vboost droops 14 to 28 mV (clock.sp); not met; open (S4).
    * - V3
      - The SFDR record could start before valid, 4 to 12 running periods in, costing up to 20 dB.
      - serious
      - Record from valid; until zp_seq exists dl_rst is released 1.5 us after pd falls and the record starts 24 periods later.
      - sfdr bench prints record_start_us and periods_before_record
-     - @V3@
+     - dl_rst is released 1.5 us after pd falls and the record starts 24 periods later, at 2.75 us; the sfdr bench prints record_start_us and periods_before_record.
    * - V4
      - The capacitor count left out branch 2's second bank and the predict copies.
      - serious
@@ -265,13 +265,13 @@ corners and the filter's own transient in an ideal model.
      - minor
      - About 450 transistors for the clock system.
      - transistor count in the README; cost per period
-     - @V5@
+     - 448 transistors in the clock system (zp_clkgen 324, 18 boosters of 6, zp_vboost 16); its cost is 17 s a period (S5).
    * - V6
      - The accumulator had no slot for a separate input short, and the output is not a staircase in every slot.
      - minor
      - No separate short; the output is valid in c1, c3 and c5 and held on its load in between.
      - sfdr slot-mean record
-     - @V6@
+     - The record reads the correct slots 0.2 ns before kc falls and also takes the slot mean; tests/test_record.py covers a predict-slot error.
 
 5. Review of the second cut's changes
 ------------------------------------------------------------------------------

@@ -17,18 +17,18 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import record, wrdata  # noqa: E402
 
-PD_FALL = 50e-9
-RECORD_DELAY = 2e-6
+RESET_RELEASE = 1.55e-6
+RUNNING_PERIODS = 24
 
 
 def main(run_folder, path, vdd=1.2):
-    names = ["time", "v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(dac_clk)"]
+    names = ["time", "v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(dac_clk)", "v(xdut.kc)"]
     columns = wrdata.read(Path(run_folder) / "sfdr.txt", names)
-    point, average, _ = record.tone_spectra(columns, vdd / 2, PD_FALL + RECORD_DELAY)
+    point, average, _ = record.tone_spectra(columns, vdd / 2, RESET_RELEASE + RUNNING_PERIODS * record.PERIOD)
     frequency = np.arange(len(point.levels_dbc)) / (record.RECORD_PERIODS * record.PERIOD) / 1e6
     figure, axes = plt.subplots(figsize=(7, 3.6))
     floor = -120
-    for spectrum, label, color in ((average, "slot average", "0.6"), (point, "read 0.2 ns before slot end", "black")):
+    for spectrum, label, color in ((average, "slot average", "0.6"), (point, "read 0.2 ns before kc falls", "black")):
         levels = np.maximum(spectrum.levels_dbc, floor)
         axes.vlines(frequency[1:], floor, levels[1:], color=color, linewidth=1.2, label=label)
     axes.set_xlabel("frequency (MHz)")

@@ -13,46 +13,37 @@ and offset compensation for direct digital frequency synthesizer" (U, Neves, Mar
  inp/inn --+--> [zp_sumdelay] --t1--> [zp_adb] --t2--> [zp_adb] --t3--> [zp_adb] --t4
            |          ^  a1..a4, two capacitor sets  <------- t1..t4 ---------------+
            +---- x, t1..t4 ---> [zp_acc: b' array, three branches, hold] ---> outp/outn
- clk ----> [zp_clkgen] --> 28 phase lines --> [zp_boost] x 29 --> switch gates;  dac_clk
+ clk ----> [zp_clkgen] --> 18 logic lines --> [zp_boost] x 18 --> switch gates;  p1 p2 dac_clk rst
  pd -----> [zp_bias] --> vbn vbc vbp, Vocm, replica Vicm, bias_ok --> zp_clkgen reset
+           [zp_vboost] --> vboost, the boosters' reference
 ```
 
 ## 1. Results
 
 The table gives the state of every row of the specification. Each figure names the run that made
-it and whether it comes from the schematic (transistors) or the model. Rows not met stand in
-signoff/pending with their reason.
+it and whether it comes from the schematic (transistors) or the model; no figure comes from an
+extracted layout yet. Rows not met stand in signoff/pending with their reason.
 
-| row | limit | state | figure and run |
-|---|---|---|---|
-| sfdr, every corner | >= 48 dBc | pending | no whole-core figure: 5.45 us of the core does not finish in 60 minutes (a 0.165 us smoke run of the first core took 10 minutes, 400 ns of the present clock system alone 15 minutes) |
-| sfdr_typical | >= 52 dBc at tt | pending | as sfdr |
-| passband_gain | +/- 0.2 dB | pending | as sfdr |
-| acc_settling | <= 7 ns, 40 samples at ss_cold | pending | 1.6 to 6.7% of the step left at the end of the 8.3 ns slot (settle, ss_cold, 40 samples, schematic) |
-| offset | < 6 mV, 3 sigma | pending | bench and model not built |
-| wakeup | <= 2 us | pending | whole-core wake-up run does not finish in 30 minutes (schematic) |
-| idd_running | <= 9 mA at tt | pending | as wakeup; block budgets add to about 7.6 mA |
-| idd_powered_down | <= 2 uA at tt | pending | as wakeup; zp_bias alone leaks 0.70 uA at ff_hot (bias_tran.sp, schematic) |
-| pm_summer, pm_delay, pm_accumulator, pm_common_mode | >= 50 deg | pending | the bench's operating point does not converge with the present bias (stability, tt, schematic) |
-| bias_startup | <= 0.5% | pending | 16 us of zp_bias with zp_clkgen did not finish within 20 minutes (startup, tt, schematic) |
-| model_agreement | <= 2 dB | pending | model not built |
-| image_band (stretch) | >= 60 dB | pending | model not built; the quantised coefficients alone give 66.15 dB (model/coeffs.py) |
-| sfdr_yield (stretch) | >= 95% | pending | model not built |
-| seq_bench, seq_setup_slack, seq_hold_slack, seq_route_drc | see the specification | pending | zp_seq not built |
-| boost_stress, boost_stress_high_supply (project rows) | margin >= 0 V | pending | as wakeup |
+@RESULTS@
 
-Block figures from the design runs (schematic, tt unless named) are listed below.
+Block figures from the design runs (schematic) are listed below.
 
 | figure | value | run |
 |---|---|---|
-| zp_ota A0, k = 8 | 40.3 dB (tt), 39.7 dB (ss_cold), 27.6 dB (ff_hot) | benches/blocks/ota_ac.sp |
-| zp_ota input capacitance, k = 8 | about 45 fF per side | operating point of the opamp alone |
-| delay-stage gain error after P-CDS | -1.17e-3 (summer), +1.25e-3, -1.53e-3, +1.48e-3 | benches/blocks/delay_line.sp |
-| accumulator branch gains | -1e-4, +6.6e-3, +6.6e-3 | benches/blocks/acc_gain.sp |
-| capacitors | 496 units per side | model/coeffs.py |
-| clock lines: least non-overlap gap, least advance | 0.441 ns and 0.265 ns (tt), 0.572 and 0.303 ns (ss_cold), 0.403 and 0.267 ns (ff_hot) | benches/blocks/phases.sp, 250 to 400 ns |
-| boosted level above vdd, reference 0.5 V through 1 kohm | 0.22 to 0.38 V (tt); the reference sags to 0.34 V under 95 uA of booster load | benches/blocks/phases.sp |
-| transistors: zp_clkgen, zp_boost | 382, 15 per line | tools/gen_clock.py |
+| zp_ota A0, over +/- 0.2 V per side | 39.8 dB (tt), 41.0 dB (ss_cold), 30.4 dB (ff_hot) | benches/blocks/ota_ac.sp |
+| vicm | 0.617 V (tt), 0.640 V (ss_cold), 0.599 V (ff_hot) | benches/blocks/ota_ac.sp |
+| vocm over 1.08 to 1.32 V and -20 to 85 C | 0.587 to 0.613 V (tt), 0.636 to 0.669 V (ss), 0.542 to 0.560 V (ff) | benches/blocks/bias_tran.sp |
+| bias_ok after pd falls, slowest line to 0.5% | 0.96 and 0.59 us (tt), 1.33 and 0.85 us (ss_cold), 0.71 and 0.46 us (ff_hot) | benches/blocks/bias_tran.sp |
+| complex error at the tone: summer, t2, t3, t4 | 5.7e-3, 1.3e-3, 7.4e-4, 8.4e-4 (tt); 1.9e-2, 3.1e-3, 1.4e-3, 1.8e-3 (ss_cold); 7.6e-3, 1.9e-3, 1.0e-3, 1.2e-3 (ff_hot), with predict copies of half the main capacitors | benches/blocks/delay_line.sp |
+| output common-mode step between slots, t1 to t4 | 3.1 / 3.2 / 1.6 / 1.2 mV (tt), 4.5 mV or less at every corner | benches/blocks/delay_line.sp |
+| accumulator correct-slot tau, settle time, branch reset residual | 1.23 ns, 6.91 ns, 5.3e-5 % or less (ss_cold, one nominal sample, C_e 24 units) | benches/settle.sp |
+| clock lines: least gap, least advance | 0.695 and 0.514 ns (tt), 0.693 and 0.719 ns (ss_cold, reltol 1e-4), 0.768 and 0.419 ns (ff_hot, reltol 1e-4) | benches/blocks/clock.sp |
+| boosted level while high, and peak | 1.503 to 1.562 V, 1.602 V (tt); 1.435 to 1.553 V (ss_cold); 1.561 to 1.589 V, 1.656 V (ff_hot); 1.577 to 1.635 V, 1.687 V (ss, -20 C, 1.32 V) | benches/blocks/clock.sp, reltol 1e-4 |
+| vboost droop at a shared fall | 21.0 mV (tt), 14.1 mV (ss_cold), 27.8 mV (ff_hot) | benches/blocks/clock.sp |
+| clock system cost at tt, reltol 1e-3 | 17.1 s of CPU, 721 time points and 3,442 iterations per input period | benches/blocks/clock.sp |
+| signal path with ideal lines, cost at tt, reltol 1e-3 | 8.3 s of CPU and about 500 time points per input period | whole signal path of the first integration, ideal 50-ohm line sources |
+| transistors: zp_clkgen, zp_boost, zp_vboost | 324, 6 per line (18 lines), 16 | netlists |
+| capacitors | 644 unit cells per side, both banks of branch 2 and every predict copy | model/coeffs.py |
 
 ## 2. Use
 
@@ -66,9 +57,12 @@ Two commands do all the set-up on a fresh machine (Python packages go into .venv
 | `make main` | netlists the schematics, runs the whole core at typical (bench sfdr) and prints its figures, then writes doc/spectrum_tt.png |
 | `make test` | netlists the schematics and passes the unit tests |
 
-Other targets: `make bench BENCH=settle CORNER=ss_cold` runs one bench at one corner, and
+Other targets: `make bench BENCH=settle CORNER=ss_cold` runs one sign-off bench at one corner,
+`make block BENCH=delay_line CORNER=tt` runs one block bench of benches/blocks at one corner, and
 `make signoff` runs the whole sign-off configuration. CI (.ci/run) runs the tests and then
 `signoff run` on every configuration in signoff/.
+
+@CITIME@
 
 ## 3. Contents
 
@@ -77,13 +71,13 @@ Other targets: `make bench BENCH=settle CORNER=ss_cold` runs one bench at one co
 | xschem/ | one schematic per leaf cell, with a reason beside each device size |
 | spice/ | zp_core.spice (the core) and zanli_polyphase.spice (the top) |
 | benches/ | ngspice testbenches of the sign-off rows and their Python post-processing |
-| benches/blocks/ | block benches used while designing |
-| measure/ | measurements used by the benches (spectrum, settling, wake-up, phase margin) |
+| benches/blocks/ | block benches used while designing, run by tools/run_block.py |
+| measure/ | measurements used by the benches (spectrum, record, settling, line timing, loop gain, SOA reports, run cost) |
 | model/ | coefficient design and quantisation (model/coeffs.py) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet, design review record, failures, timing diagram, plots |
-| tools/ | netlisting and plotting scripts |
-| tests/ | unit tests |
+| doc/ | datasheet, design review record, failures, timing diagram |
+| tools/ | netlisting, block runner, line-source generator and plotting scripts |
+| tests/ | unit tests and the planted faults |
 
 ## 4. Documents
 
