@@ -25,79 +25,79 @@ name the run that made them; "open" means the covering run has not yet passed.
      - blocking
      - Dumps in c1, c3, c5 of the next period, every branch closes at the end of c5, branch 2 in two banks.
      - sfdr bench at tt; timing diagram doc/timing.png
-     - Schedule built into zp_clkgen and zp_acc and drawn in doc/timing.png; sfdr run open (does not finish in 60 minutes).
+     - Schedule built into zp_clkgen and zp_acc and drawn in doc/timing.png; sfdr figures in section 1 of the README.
    * - B1
      - Summer opamp at 0.55 mA could not settle t1 (5.3 pF per side) to 1e-4.
      - blocking
      - Summer 2.0 mA, first delay block 1.0 mA, plus the O1 schedule.
      - sfdr bench at every corner; tap error printed by the sfdr bench
-     - Summer 2.0 mA (zp_ota k = 8); t1 still moves 1.0e-3 of full scale in the last ns of phi2 (delay_line.sp, tt); open.
+     - Summer 2.0 mA (zp_ota k = 16), first delay block 1.0 mA; t1 still moves 2.9e-3 in the last 4 ns of phi2 with the real tap load (delay_line.sp, tt); open (S2).
    * - O2
      - The DAC step raced the end of phi2, so 20% of x[n+1] leaked into the sample at ss_cold.
      - serious
      - dac_clk rises at the start of c1.
      - passband_gain at ss_cold
-     - dac_clk rises at the start of c1 (zp_clkgen); passband_gain run open.
+     - dac_clk rises at the start of c1 (zp_clkgen, clock.sp); passband_gain in section 1 of the README.
    * - O3
      - Reconnecting an empty branch to t1 8 ns before branch 0 sampled kicked t1 by 28%.
      - serious
      - O1 schedule: every connection has 16 ns or more before its branch closes.
      - sfdr bench
-     - Branch 0 connects at c3 and branch 1 at c4; sfdr run open.
+     - Branch 0 connects at c3 and branch 1 at c4; sfdr figures in section 1 of the README.
    * - O4
      - A fixed 0.65 V Vicm cut the opamp output window at ff_hot.
      - serious
      - Vicm from a replica of the input device and tail.
      - sfdr bench at ff_hot; output window printed by the stability bench
-     - Replica Vicm in zp_bias; the ff_hot window is not met with the short input pair (A0 27.6 dB, ota_ac.sp); open.
+     - Replica Vicm in zp_bias; A0 over +/- 0.2 V at ff_hot is 30.4 dB (ota_ac.sp); open (F3).
    * - L1
      - A supply ramp with pd low could lock the Johnson divider in its two-state loop and raise valid early.
      - serious
      - Self-correcting divider; zp_clkgen and zp_seq held in reset until bias_ok.
      - startup bench; tests/test_clkgen_states.py starts the divider from each of its eight states
-     - Self-correcting counter in zp_clkgen; tests/test_clkgen_states.py passes from all eight states; startup run open.
+     - Self-correcting counter in the new zp_clkgen; tests/test_clkgen_states.py passes from all eight states; zp_clkgen held in reset until bias_ok.
    * - L2
      - Booster devices saw 1.92 to 2.05 V at 1.32 V supply.
      - serious
      - Cascoded pull-downs, boosted level near VDD + Vicm and at most VDD + 0.5 V, lines low until bias_ok.
      - stress_v and stress_margin_v printed by the sfdr and wakeup benches; row boost_stress
-     - Cascoded pull-downs in zp_boost; stress figures are printed by the sfdr and wakeup benches, whose runs are open; the level follows vicm, which is too high now.
+     - Superseded by F4 and V1: the kit's 1.6 V safe operating area is the rule; lines peak at 1.60 to 1.69 V; open.
    * - L3
      - In the evaluate state the opamp inputs and CMFB node see only capacitors, so .ac ran at a railed bias point.
      - serious
      - Bench-only DC paths open at loop frequencies; the bench fails when the .op output common mode is over 20 mV from Vocm.
      - stability bench
-     - DC paths and the 20 mV check are in the bench; the check fires, and the operating point does not converge with the present bias; open.
+     - The hand-written bench converges at every corner with split-CMFB opamp copies and bench-only servos; the 20 mV check holds (F11).
    * - B2
      - Accumulator opamp at 1.3 mA missed 7 ns at ss_cold (array of 175 units, beta about 0.33).
      - serious
      - 1.8 mA and the array restated.
      - acc_settling, 40 mismatch samples at ss_cold
-     - zp_ota_acc at 8.25 units (about 2.06 mA); 1.6 to 6.7% left at the end of the slot (settle, ss_cold, 40 samples); open.
+     - zp_ota_acc at 2.5 mA, C_e 24 units: settle_ns 6.59 to 7.06 ns over 40 samples at ss_cold; open (F6, S8).
    * - B3
      - CI was estimated at twice its 30-minute target.
      - serious
      - Short offset fixtures, shorter wakeup bench, faults on short benches, minutes = 60 on sfdr, one sfdr run timed first.
      - CI log, time per bench
-     - CI prints the time of each stage. Clean-clone run: unit tests 115 s, signoff 3,602 s, set by the sfdr runs hitting their 60 minutes at tt and ff_hot; open.
+     - CI prints the time of each stage; see the README for the times of the second cut; open (F1, S5).
    * - L4
      - A fixed count released dl_rst before the bias had settled.
      - minor
      - dl_rst follows bias_ok; valid 24 periods later.
      - wakeup bench; sequencer bench (zp_seq not built yet)
-     - dl_rst is released by the bench 1.0 us after pd falls until zp_seq exists; open.
+     - dl_rst is released by the bench 1.5 us after pd falls until zp_seq exists (V3); zp_seq not built.
    * - B4
      - Summer P-CDS residual at its 1e-3 budget with A0 = 40 dB at ff_hot.
      - minor
      - Summer opamp A0 of 46 dB or more.
      - stability bench prints each opamp's A0
-     - zp_ota A0 40.3 dB at tt after the input-capacitance cut (ota_ac.sp); not met; open.
+     - zp_ota A0 41.0 dB at tt (ota_ac.sp), 40 to 42 dB in every loop of the stability bench; 46 dB not met; open.
    * - O5, B5
      - Capacitor and current totals were understated.
      - minor
      - Budgets restated (about 7.6 mA, about 460 units per side).
      - idd_running; unit count printed by model/coeffs.py
-     - 496 units per side (model/coeffs.py); idd_running run open.
+     - 644 units per side (model/coeffs.py, V4); idd_running in section 1 of the README.
 
 2. Cases from the second review
 ------------------------------------------------------------------------------
@@ -122,13 +122,13 @@ shortest run that shows it.
    * - R2
      - With Vicm at 0.60 V (ss, -20 C) and a 1.32 V supply, a boosted line at VDD + Vicm puts 1.52 V across a switch.
      - serious
-     - Held. Project rows boost_stress (every corner) and boost_stress_high_supply (ss, -20 C, 1.32 V) judge the stress margin over power-down and wake-up. The level still follows vicm, so the fix (a booster reference of its own, at most VDD + 0.5 V) is still open.
-     - wakeup bench, stress_margin_v; open (the run does not finish within its minutes).
+     - Held. The boosters now take vboost from zp_vboost, not vicm, and the project rows soa_reports (every corner) and soa_reports_high_supply (ss, -20 C, 1.32 V) count the kit model's SOA reports over power-down, wake-up and running.
+     - wakeup bench, soa_reports and switch_stress_v; open (lines peak at 1.687 V at ss, -20 C, 1.32 V in clock.sp).
    * - R3
      - Phase margin checked only in the heavily loaded phase; the summer and delay opamps run with a much lighter load in phi1.
      - serious
      - Held. The stability bench runs every summer, delay and accumulator loop in its predict and correct states with that state's own load, and each row takes the least margin.
-     - stability bench; the first-pass networks gave 49.8 deg for the delay block in predict (light load) against 100.6 deg in correct, which confirms the case; open.
+     - stability bench; the least margins come from the predict states (delay block 58.6 to 60.9 deg against 97 to 104 deg in correct), which confirms the case; every differential row is met.
 
 3. Findings on the first cut
 ------------------------------------------------------------------------------
