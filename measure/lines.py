@@ -32,7 +32,8 @@ def cluster_timing(time, clk, lines, pairs, gap_level, after=0.0):
     lines maps a name to its waveform; pairs maps each advanced line to the
     lines that must fall after it; gap_level is the crossing level of the gap.
     """
-    unknown = {name for name, later in pairs.items() for name in [name, *later]} - set(lines)
+    named = set(pairs) | {name for later in pairs.values() for name in later}
+    unknown = named - set(lines)
     if unknown:
         raise MeasureError(f"lines {sorted(unknown)} are not in the table")
     clk_edges = rising_edges(time, clk, float(np.max(clk)) / 2)
