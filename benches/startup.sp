@@ -55,14 +55,17 @@ meas tran ibias_read avg i(vddb) from=$&tread to=$&read_end
 meas tran ibias_end avg i(vddb) from=$&end_start to=$&tend
 meas tran ok_rise when v(bias_ok)=0.6 rise=1
 
+* A reference that never starts leaves its current at leakage level, where the
+* ratio means nothing: it is reported as wholly off its operating current.
+let ibias_ua = -1e6*ibias_end
+echo ibias_settled_ua = $&ibias_ua
 if ibias_read < 0 & ibias_end < -1e-6
   let ibias_err_pct = 100*abs(ibias_read/ibias_end - 1)
-  let ibias_ua = -1e6*ibias_end
-  echo ibias_err_pct = $&ibias_err_pct
-  echo ibias_settled_ua = $&ibias_ua
 else
-  echo Error: the bias supply current was not measured
+  let ibias_err_pct = 100
+  echo the bias current stays below 1 uA: the reference did not start
 end
+echo ibias_err_pct = $&ibias_err_pct
 if ok_rise > 0
   let ok_rise_us = 1e6*ok_rise
   echo bias_ok_rise_us = $&ok_rise_us

@@ -24,7 +24,37 @@ The table gives the state of every row of the specification. Each figure names t
 it and whether it comes from the schematic (transistors) or the model; no figure comes from an
 extracted layout yet. Rows not met stand in signoff/pending with their reason.
 
-@RESULTS@
+| row | limit | state | figure and run |
+|---|---|---|---|
+| sfdr, every corner | >= 48 dBc | pending | no figure: the whole-core tone run stops with "timestep too small" at 2.195 us (tt) and 1.671 us (ss_cold), before its record at 2.75 us (sfdr, CI run, schematic); @FFSFDR@ |
+| sfdr_typical | >= 52 dBc at tt | pending | as sfdr |
+| passband_gain | +/- 0.2 dB | pending | as sfdr |
+| acc_settling | <= 7 ns, 40 samples at ss_cold | pending | 6.59 to 7.06 ns over the 40 samples (settle, CI run, schematic, hand-written line sources, which the review found optimistic) |
+| offset | < 6 mV, 3 sigma | pending | bench and model not built |
+| wakeup | <= 2 us | pending | 2.25 us (tt), 2.15 us (ff_hot); at ss_cold the run stops with "timestep too small" at 2.703 us (wakeup, CI run, schematic) |
+| idd_running | <= 9 mA at tt | met | 5.68 mA (wakeup, tt, CI run, schematic); 9.09 mA at ff_hot for information |
+| idd_powered_down | <= 2 uA at tt | met | 0.069 uA (wakeup, tt, CI run, schematic, taken from the transient with clk running); 2.34 uA at ff_hot for information |
+| pm_summer | >= 50 deg | met | 77.6 (tt), 77.5 (ss_cold), 80.0 deg (ff_hot) (stability, design runs, schematic) |
+| pm_delay | >= 50 deg | met | 59.9 (tt), 60.9 (ss_cold), 58.6 deg (ff_hot), the predict state of the first delay block (stability) |
+| pm_accumulator | >= 50 deg | met | 71.7 (tt), 70.9 (ss_cold), 83.4 deg (ff_hot) (stability) |
+| pm_common_mode | >= 50 deg | pending | 112 deg at tt and ss_cold; at ff_hot the accumulator's CMFB loop gain stays below 1, so no crossover (stability) |
+| bias_startup | <= 0.5% | met | 2.0e-5 % (tt), 1.9e-3 % (ss_cold), 1.4e-5 % (ff_hot) (startup, schematic) |
+| model_agreement | <= 2 dB | pending | model not built |
+| image_band (stretch) | >= 60 dB | pending | model not built; the quantised coefficients alone give 66.15 dB (model/coeffs.py) |
+| sfdr_yield (stretch) | >= 95% | pending | model not built |
+| seq_bench, seq_setup_slack, seq_hold_slack, seq_route_drc | see the specification | pending | zp_seq not built |
+| soa_reports, soa_reports_high_supply (project rows) | 0 reports | pending | 544,976 (tt), 453,257 (ff_hot) and 1,186,930 (ss, -20 C, 1.32 V) reports after the initial transient solution, many from rejected Newton iterates; the waveforms give at most 1.28, 1.37 and 1.45 V from a boosted line to a switched node (wakeup, CI run) |
+
+In the whole core the boosted lines reach only 1.30 V at tt, 1.39 V at ff_hot and 1.50 V at ss,
+-20 C, 1.32 V (line_high_v of the wakeup runs), against 1.50 to 1.59 V in the clock bench, whose
+vbn comes from a stand-in diode rather than zp_bias; the switches of the signal path therefore run
+with far less drive than they were sized for.
+
+The whole macro costs about 33 s of CPU per input period at tt on average over the first 2.2 us
+(1,457 s for 44 periods, 20 of them before the clocks start; sfdr, CI run), against the budget of
+20 s. The clock system alone costs about 17 s (clock.sp). The simulator tolerance (reltol 1e-3 with a
+0.2 ns step ceiling) was not chosen by the planned comparison with a reltol 3e-5 run: that run did
+not reach the end of its ten running periods within this cut.
 
 Block figures from the design runs (schematic) are listed below.
 

@@ -100,3 +100,11 @@ the second.
 | vboost droops 14 to 28 mV after a shared fall | the bootstrap capacitors recharge within about 2 ns while the vboost loop answers in about 15 ns | open |
 | The clock system costs about 17 s of CPU per input period (clock.sp, reltol 1e-3) | 448 PSP devices at about 4.8 Newton iterations a point and 720 points a period | open: a generator of about 120 hand-drawn devices is the next step |
 | PSP reported SOA excesses of 1.8 to 2.8 V in logic cells on a 1.2 V supply | the reports include rejected Newton iterates | the benches count reports after the initial transient solution and also give the stress from the saved waveforms |
+
+## 9. Second cut: whole core
+
+| failure | cause | fix |
+|---|---|---|
+| The whole-core transients stop with "timestep too small" (sfdr at 2.195 us at tt and 1.671 us at ss_cold, wakeup at 2.703 us at ss_cold) | the RC-timed instants of zp_clkgen, as in section 8; a 0.1 ns step ceiling avoids it but costs about twice the run time | open: instants timed by gate delays |
+| Boosted lines reach only 1.30 V at tt in the core (wakeup, line_high_v) against 1.50 to 1.56 V in the clock bench | the clock bench feeds zp_vboost from a stand-in vbn diode at 2 uA/um, while zp_bias biases vbn at its own density, so vboost comes out lower in the core | open: zp_vboost needs a reference of its own (review finding S3) |
+| Wake-up takes 2.15 to 2.25 us | the stages leave reset only 1.5 us after pd falls, and the output common mode then moves by more than 5 mV | open |
