@@ -536,12 +536,14 @@ if abs(worst_cm) > 0.02
 end
 
 * voltage injection, then current injection
+set second = 0
 foreach run v i
-  if $run eq i
+  if $second > 0
     alterparam ivinj=0
     alterparam iiinj=1
     reset
   end
+  set second = 1
   ac dec 20 10k 20g
   foreach loop $loops
     let vx = (v(x{$loop}.xp) - v(x{$loop}.xn))/2

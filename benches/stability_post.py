@@ -41,7 +41,8 @@ def main():
                 frequency, loop_gain, beta = runs(folder, loop)
                 phase, crossover, _ = margin.phase_margin(frequency, loop_gain)
             except wrdata.MeasureError as error:
-                print(f"Error: loop {loop}: {error}")
+                # a loop with no margin leaves its own row without a figure, and only that row fails
+                print(f"loop {loop} has no margin: {error}")
                 margins[loop] = None
                 continue
             margins[loop] = phase
@@ -51,11 +52,10 @@ def main():
                 index = np.argmin(np.abs(frequency - GAIN_FREQUENCY))
                 print(f"a0_{loop}_db = {20 * np.log10(abs(loop_gain[index] / beta[index])):.4g}")
 
-        # a loop without a margin leaves its row without a figure, so the row fails
         try:
             _, least = margin.least(margins)
         except wrdata.MeasureError as error:
-            print(f"Error: {row}: {error}")
+            print(f"{row} has no figure: {error}")
             continue
         print(f"{row} = {least:.4g}")
 

@@ -152,7 +152,7 @@ repair taken into the second cut and its covering run.
      - blocking
      - Lines change at three shared instants, boosters timed by two shared signals, at most about 450 clock-system transistors, reltol chosen by measurement.
      - cpu_s_per_period printed by the sfdr and wakeup benches; CI time per bench
-     - @F1@
+     - Lines change at three shared instants, but the clock system alone costs 17 s of CPU a period (clock.sp) and the whole core about 33 s at tt (1,457 s for the first 2.2 us of the sfdr run, 44 periods) and 35.6 s in the tt wakeup run; the RC-timed instants also stop the long runs with "timestep too small" (sfdr at 2.195 us at tt). Not met; open (S5, S9).
    * - F2
      - P-CDS was first order in 1/A: the main capacitor met the uncleared opamp input in predict, about 4e-3 error at the tone.
      - blocking

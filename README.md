@@ -92,7 +92,12 @@ Other targets: `make bench BENCH=settle CORNER=ss_cold` runs one sign-off bench 
 `make signoff` runs the whole sign-off configuration. CI (.ci/run) runs the tests and then
 `signoff run` on every configuration in signoff/.
 
-@CITIME@
+The clean-clone CI run of this cut took about 2 minutes of set-up and netlisting and 123 s of
+unit tests, then ran the sign-off benches in parallel on 8 cores. Their wall times were: settle
+about 55 s a sample over its 40 samples, stability 18 s and startup 70 s a corner, wakeup 27 to 33
+minutes a corner, and sfdr 24 minutes at tt and 13 minutes at ss_cold until each run stopped with
+"timestep too small", @FFTIME@. The whole run is over the 30-minute aim because of the whole-core
+benches (minutes = 95 for sfdr and 60 for wakeup).
 
 ## 3. Contents
 
