@@ -212,7 +212,7 @@ repair taken into the second cut and its covering run.
      - serious
      - A hand-written stability deck with Tian's two injections at each opamp output and bench-only DC paths that are open at loop frequencies.
      - stability bench at every corner
-     - Operating point converges at tt, ss_cold and ff_hot; pm_summer 77.5 / 77.5 / 80.0 deg, pm_delay 59.9 / 60.9 / 58.6 deg, pm_accumulator 71.7 / 70.9 / 83.4 deg, pm_common_mode 112 deg at tt and ss_cold with no crossover of the accumulator CMFB loop at ff_hot (stability, design runs); pm_common_mode open.
+     - Operating point converges at tt, ss_cold and ff_hot; pm_summer 77.5 / 77.5 / 80.0 deg, pm_delay 59.9 / 60.9 / 58.6 deg, pm_accumulator 71.9 / 71.1 / 84.0 deg, pm_common_mode 112 deg at tt and ss_cold with no crossover of the accumulator CMFB loop at ff_hot (stability, signoff sim); pm_common_mode open.
    * - F12
      - Benches and records did not describe the core (clock loads, includes, empty files, datasheet figures, CI minutes).
      - minor

@@ -26,7 +26,7 @@ extracted layout yet. Rows not met stand in signoff/pending with their reason.
 
 | row | limit | state | figure and run |
 |---|---|---|---|
-| sfdr, every corner | >= 48 dBc | pending | no figure: the whole-core tone run stops with "timestep too small" at 2.195 us (tt) and 1.671 us (ss_cold), before its record at 2.75 us (sfdr, CI run, schematic); @FFSFDR@ |
+| sfdr, every corner | >= 48 dBc | pending | no figure: the whole-core tone run stops with "timestep too small" at 2.195 us (tt) and 1.671 us (ss_cold), before its record at 2.75 us (sfdr, CI run, schematic); at ff_hot the run was still going after 70 minutes when this cut was recorded |
 | sfdr_typical | >= 52 dBc at tt | pending | as sfdr |
 | passband_gain | +/- 0.2 dB | pending | as sfdr |
 | acc_settling | <= 7 ns, 40 samples at ss_cold | pending | 6.59 to 7.06 ns over the 40 samples (settle, CI run, schematic, hand-written line sources, which the review found optimistic) |
@@ -34,11 +34,11 @@ extracted layout yet. Rows not met stand in signoff/pending with their reason.
 | wakeup | <= 2 us | pending | 2.25 us (tt), 2.15 us (ff_hot); at ss_cold the run stops with "timestep too small" at 2.703 us (wakeup, CI run, schematic) |
 | idd_running | <= 9 mA at tt | met | 5.68 mA (wakeup, tt, CI run, schematic); 9.09 mA at ff_hot for information |
 | idd_powered_down | <= 2 uA at tt | met | 0.069 uA (wakeup, tt, CI run, schematic, taken from the transient with clk running); 2.34 uA at ff_hot for information |
-| pm_summer | >= 50 deg | met | 77.6 (tt), 77.5 (ss_cold), 80.0 deg (ff_hot) (stability, design runs, schematic) |
+| pm_summer | >= 50 deg | met | 77.6 (tt), 77.5 (ss_cold), 80.0 deg (ff_hot) (stability, signoff sim at each corner, schematic) |
 | pm_delay | >= 50 deg | met | 59.9 (tt), 60.9 (ss_cold), 58.6 deg (ff_hot), the predict state of the first delay block (stability) |
-| pm_accumulator | >= 50 deg | met | 71.7 (tt), 70.9 (ss_cold), 83.4 deg (ff_hot) (stability) |
+| pm_accumulator | >= 50 deg | met | 71.9 (tt), 71.1 (ss_cold), 84.0 deg (ff_hot) (stability) |
 | pm_common_mode | >= 50 deg | pending | 112 deg at tt and ss_cold; at ff_hot the accumulator's CMFB loop gain stays below 1, so no crossover (stability) |
-| bias_startup | <= 0.5% | met | 2.0e-5 % (tt), 1.9e-3 % (ss_cold), 1.4e-5 % (ff_hot) (startup, schematic) |
+| bias_startup | <= 0.5% | met | 2.0e-5 % (tt), 1.9e-3 % (ss_cold), 1.4e-5 % (ff_hot) (startup, CI run, schematic) |
 | model_agreement | <= 2 dB | pending | model not built |
 | image_band (stretch) | >= 60 dB | pending | model not built; the quantised coefficients alone give 66.15 dB (model/coeffs.py) |
 | sfdr_yield (stretch) | >= 95% | pending | model not built |
@@ -96,7 +96,7 @@ The clean-clone CI run of this cut took about 2 minutes of set-up and netlisting
 unit tests, then ran the sign-off benches in parallel on 8 cores. Their wall times were: settle
 about 55 s a sample over its 40 samples, stability 18 s and startup 70 s a corner, wakeup 27 to 33
 minutes a corner, and sfdr 24 minutes at tt and 13 minutes at ss_cold until each run stopped with
-"timestep too small", @FFTIME@. The whole run is over the 30-minute aim because of the whole-core
+"timestep too small", while sfdr at ff_hot was still running after 70 minutes. The whole run is over the 30-minute aim because of the whole-core
 benches (minutes = 95 for sfdr and 60 for wakeup).
 
 ## 3. Contents
