@@ -3,7 +3,6 @@
 # clock_post.py  figures of the clock bench from its wrdata output
 # ==============================================================================
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -12,6 +11,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from measure import lines as line_timing  # noqa: E402
+from measure import runlog, soa  # noqa: E402
+from measure.record import falling_edges, rising_edges  # noqa: E402
 from measure.wrdata import MeasureError  # noqa: E402
 
 TCLK = 25e-9 / 3
@@ -54,16 +55,8 @@ def load(folder):
     return time, {name: data[:, 2 * i + 1] for i, name in enumerate(COLUMNS)}
 
 
-def crossings(time, wave, level, rising):
-    above = wave > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    index = index[above[index + 1] == rising]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def edges(time, clk, vdd):
-    rising = crossings(time, clk, 0.5 * vdd, True)
+    rising = rising_edges(time, clk, 0.5 * vdd)
     return rising[(rising >= WINDOW_START) & (rising < time[-1] - TCLK)]
 
 
@@ -83,8 +76,8 @@ def high_level(time, column):
     low, high = np.inf, -np.inf
     for name in BOOSTED:
         wave = column[name]
-        rises = crossings(time, wave, 0.75, True)
-        falls = crossings(time, wave, 0.75, False)
+        rises = rising_edges(time, wave, 0.75)
+        falls = falling_edges(time, wave, 0.75)
         for start in rises[rises >= WINDOW_START]:
             later = falls[falls > start]
             stop = later[0] if len(later) else time[-1]
@@ -111,24 +104,11 @@ def stress(time, column, vdd):
     return worst, forward
 
 
-def soa_reports(folder):
-    text = (folder / "run.log").read_text(errors="replace")
-    start = text.find("Initial Transient Solution")
-    if start < 0:
-        fail(f"{folder / 'run.log'} has no transient")
-    reports = re.findall(r"OSDI\(debug\) (\S+): PSP103VA: (\w+)=([-0-9.e+]+) has exceeded", text[start:])
-    bench = sum(1 for device, _, _ in reports if ".xsoa." in device)
-    return len(reports) - bench, bench
-
-
-def cpu_seconds(folder):
-    text = (folder / "run.log").read_text(errors="replace")
-    found = re.findall(r"Total analysis time \(seconds\) = ([0-9.]+)", text)
-    points = re.findall(r"Transient timepoints = ([0-9]+)", text)
-    iterations = re.findall(r"Transient iterations = ([0-9]+)", text)
-    if not found or not points or not iterations:
-        fail(f"{folder / 'run.log'} has no rusage figures")
-    return float(found[-1]), int(points[-1]), int(iterations[-1])
+def log_text(folder):
+    path = folder / "run.log"
+    if not path.is_file():
+        fail(f"no {path}")
+    return path.read_text(errors="replace")
 
 
 def main():
@@ -150,8 +130,8 @@ def main():
         fail(str(error))
     low, high = high_level(time, column)
     window = time >= WINDOW_START
-    kc_rises = crossings(time, column["kc"], 0.75, True)
-    kc_falls = crossings(time, column["kc"], 0.75, False)
+    kc_rises = rising_edges(time, column["kc"], 0.75)
+    kc_falls = falling_edges(time, column["kc"], 0.75)
     kc_high = np.zeros_like(window)
     for start in kc_rises[kc_rises >= WINDOW_START]:
         later = kc_falls[kc_falls > start]
@@ -162,8 +142,12 @@ def main():
     resistance = 0.01 / np.abs(column["i_ron"][kc_high])
     boost = column["vboost"][window]
     worst, forward = stress(time, column, args.vdd)
-    others, bench = soa_reports(args.folder)
-    cpu, points, iterations = cpu_seconds(args.folder)
+    try:
+        others, bench, _ = soa.count(log_text(args.folder), "xsoa")
+        cpu, points, iterations = runlog.cost(log_text(args.folder))
+        short = runlog.cost(log_text(args.short)) if args.short else None
+    except MeasureError as error:
+        fail(str(error))
 
     print(f"line pattern errors    = {len(errors)}" + (f"  ({', '.join(errors[:6])})" if errors else ""))
     print(f"least gap              = {gap * 1e9:.3f} ns")
@@ -177,7 +161,7 @@ def main():
     print(f"SOA reports            = {others} (bench device {bench}, so the check is live)")
     print(f"run                    = {cpu:.1f} s CPU, {points} time points, {iterations} iterations")
     if args.short:
-        short_cpu, short_points, short_iterations = cpu_seconds(args.short)
+        short_cpu, short_points, short_iterations = short
         periods = (time[-1] - WINDOW_START) / PERIOD
         print(f"per input period       = {(cpu - short_cpu) / periods:.2f} s CPU, "
               f"{(points - short_points) / periods:.0f} time points, "
