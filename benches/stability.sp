@@ -3,8 +3,10 @@
 * stability.sp  Tian loop gain, common-mode loops, opamp gain and window
 * ==============================================================================
 * Each loop copies its stage's switches and capacitors in one state, with the
-* switches on a DC gate of 1.54 V, and breaks the loop at the opamp output with
-* a series voltage source and a shunt current source (Tian's two injections).
+* switches on a DC gate at the lowest boosted line level, and breaks the loop at
+* the opamp output with a series voltage source and a shunt current source
+* (Tian's two injections). The line level comes from a transient of zp_lines,
+* fed by this bench's zp_bias as zp_core feeds it, on the lines' gate loads.
 * Bench-only 1 Gohm resistors give the floating summing nodes a DC path; they
 * are open above a few kHz. The bias lines are held by 1 uF, so the loops share
 * one zp_bias without coupling through it.
@@ -14,7 +16,11 @@
 * node the DC level that the switched CMFB keeps in steady state, and the
 * common-mode loops break between the two halves of the split.
 .param vdd=1.2
+.include ../spice/zp_core.spice
+* von is replaced by the least line level of the transient before the loops are solved
 .param von=1.54
+.param tlines=0.1u trec=0.7u tstop=1u
+.csparam tlines={tlines} trec={trec} tstop={tstop}
 .param unit=38.3f
 .param ivinj=1
 .param iiinj=0
@@ -34,6 +40,12 @@ cdic   vicm 0 1u
 von    on 0 {von}
 vhi    hi 0 {vdd}
 vlo    lo 0 0
+
+* ------------------------------------------------------------------------------
+* Line drivers on their gate loads
+* ------------------------------------------------------------------------------
+.include blocks/line_drive.inc
+.include blocks/line_loads.inc
 
 * ------------------------------------------------------------------------------
 * Bench pieces
@@ -496,6 +508,45 @@ xcm_acc       vdd vss vbn vbc vbp vocm vicm on hi lo loop_cm_acc
 .control
 set wr_singlescale
 set wr_vecnames
+
+* line levels while running: the least level over each high window, from
+* 1.5 ns after the drive falls to 0.3 ns before it rises
+save vboost p1a e1 o1 e2 o2 e2a o2a s0 s0a s1 s1a d0 d1 d2o d2e kp kpa kc
+tran 0.1n $&tstop 0 0.2n
+meas tran vboost_v avg v(vboost) from=$&trec to=$&tstop
+compose first values 0 0 6 3 9 3 9 3 3 4 4 0 2 4 10 0 0 1
+compose width values 3 3 3 3 3 3 3 3 3 2 2 2 2 2 2 1 1 1
+compose every values 6 12 12 12 12 12 12 6 6 6 6 6 6 12 12 2 2 2
+compose late  values 1 0 0 0 0 1 1 0 1 0 1 0 0 0 0 0 1 0
+let level_min = 9
+let level_max = 0
+let index = 0
+foreach line p1a e1 o1 e2 o2 e2a o2a s0 s0a s1 s1a d0 d1 d2o d2e kp kpa kc
+  let inside = 0*time
+  let start = tlines + first[index]*tclk
+  let stop = start + width[index]*tclk + normal - late[index]*(normal - advanced)
+  while stop < tstop
+    if start > trec
+      let inside = inside + (time ge start + rise + 1.5n) * (time le stop - 0.3n)
+    end
+    let start = start + every[index]*tclk
+    let stop = stop + every[index]*tclk
+  end
+  let low = vecmin(v($line)*inside + 9*(1 - inside))
+  let high = vecmax(v($line)*inside)
+  echo line_{$line}_v = $&low
+  let level_min = min(level_min, low)
+  let level_max = max(level_max, high)
+  let index = index + 1
+end
+if level_min > 2
+  echo Error: a line has no high window in the record
+end
+echo line_level_min_v = $&level_min
+echo line_level_max_v = $&level_max
+alter von dc = $&level_min
+destroy all
+delete all
 set loops = ( sd_predict sd_correct db2_predict db2_correct db3_predict db3_correct acc_predict acc_correct )
 set splitloops = ( cm_sd cm_db2 cm_db3 cm_acc )
 

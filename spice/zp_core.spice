@@ -4,23 +4,19 @@
 * The leaf cells come from their schematics (build/netlists); the decks include
 * them through signoff, or through tools/run_block.py when run by hand.
 
-.subckt zp_core vdd vss inp inn outp outn clk pd dl_rst dac_clk bias_ok
-
-* ------------------------------------------------------------------------------
-* Bias and boost reference
-* ------------------------------------------------------------------------------
-xbias  vdd vss pd vbn vbc vbp vocm vicm bias_ok zp_bias
+* ==============================================================================
+* zp_lines  boost reference and line boosters
+* ==============================================================================
+* Benches that need the real line levels without the signal path place this
+* subcircuit as zp_core does, with zp_bias's vbn.
+.subckt zp_lines vdd vss pd vbn vboost
++      l_p1a_b l_e1_b l_o1_b l_e2_b l_o2_b l_e2a_b l_o2a_b l_p2_b l_s0a_b l_s1_b l_s1a_b
++      l_d0_b l_d1_b l_d2o_b l_d2e_b l_kp_b l_kpa_b l_kc_b
++      p1a e1 o1 e2 o2 e2a o2a s0 s0a s1 s1a d0 d1 d2o d2e kp kpa kc
 xvbst  vdd vss pd vbn vboost zp_vboost
 
-* ------------------------------------------------------------------------------
-* Clock generator and line boosters
-* ------------------------------------------------------------------------------
-* zp_clkgen drives each booster with an active-low logic line; l_p2_b is both
-* the p2 logic and the s0 booster's input. k is each line's switch gate width
-* in units of 10 um, since the boosted level depends on CB against the load.
-xclk   vdd vss clk pd bias_ok dl_rst p1 p2 dac_clk rst rst_b
-+      l_p1a_b l_e1_b l_o1_b l_e2_b l_o2_b l_e2a_b l_o2a_b l_p2_b l_s0a_b l_s1_b l_s1a_b
-+      l_d0_b l_d1_b l_d2o_b l_d2e_b l_kp_b l_kpa_b l_kc_b zp_clkgen
+* boosters; k is each line's switch gate width in units of 10 um, since the
+* boosted level depends on CB against the load
 xbp1a  vdd vss l_p1a_b vboost p1a zp_boost k=5
 xbe1   vdd vss l_e1_b  vboost e1  zp_boost k=10
 xbo1   vdd vss l_o1_b  vboost o1  zp_boost k=10
@@ -39,6 +35,27 @@ xbd2e  vdd vss l_d2e_b vboost d2e zp_boost k=8.4
 xbkp   vdd vss l_kp_b  vboost kp  zp_boost k=1.6
 xbkpa  vdd vss l_kpa_b vboost kpa zp_boost k=1.6
 xbkc   vdd vss l_kc_b  vboost kc  zp_boost k=8.4
+.ends zp_lines
+
+.subckt zp_core vdd vss inp inn outp outn clk pd dl_rst dac_clk bias_ok
+
+* ------------------------------------------------------------------------------
+* Bias
+* ------------------------------------------------------------------------------
+xbias  vdd vss pd vbn vbc vbp vocm vicm bias_ok zp_bias
+
+* ------------------------------------------------------------------------------
+* Clock generator and line drivers
+* ------------------------------------------------------------------------------
+* zp_clkgen drives each booster with an active-low logic line; l_p2_b is both
+* the p2 logic and the s0 booster's input.
+xclk   vdd vss clk pd bias_ok dl_rst p1 p2 dac_clk rst rst_b
++      l_p1a_b l_e1_b l_o1_b l_e2_b l_o2_b l_e2a_b l_o2a_b l_p2_b l_s0a_b l_s1_b l_s1a_b
++      l_d0_b l_d1_b l_d2o_b l_d2e_b l_kp_b l_kpa_b l_kc_b zp_clkgen
+xlines vdd vss pd vbn vboost
++      l_p1a_b l_e1_b l_o1_b l_e2_b l_o2_b l_e2a_b l_o2a_b l_p2_b l_s0a_b l_s1_b l_s1a_b
++      l_d0_b l_d1_b l_d2o_b l_d2e_b l_kp_b l_kpa_b l_kc_b
++      p1a e1 o1 e2 o2 e2a o2a s0 s0a s1 s1a d0 d1 d2o d2e kp kpa kc zp_lines
 
 * ------------------------------------------------------------------------------
 * Signal path

@@ -87,7 +87,7 @@ def main():
     (folder / "corner.inc").write_text(corner_text(corner, vdd, temp))
     shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
     # overrides go last, where ngspice lets the last .param and .option win
-    text = re.sub(r"(?im)^(\.include\s+)\.\./spice/", r"\1", deck.read_text())
+    text = re.sub(r"(?im)^(\.include\s+)(\.\./spice/|blocks/)", r"\1", deck.read_text())
     if "corner.inc" not in text:
         title, _, rest = text.partition("\n")
         text = f"{title}\n.include corner.inc\n{rest}"

@@ -34,10 +34,11 @@ extracted layout yet. Rows not met stand in signoff/pending with their reason.
 | wakeup | <= 2 us | pending | 2.25 us (tt), 2.15 us (ff_hot); at ss_cold the run stops with "timestep too small" at 2.703 us (wakeup, CI run, schematic) |
 | idd_running | <= 9 mA at tt | met | 5.68 mA (wakeup, tt, CI run, schematic); 9.09 mA at ff_hot for information |
 | idd_powered_down | <= 2 uA at tt | met | 0.069 uA (wakeup, tt, CI run, schematic, taken from the transient with clk running); 2.34 uA at ff_hot for information |
-| pm_summer | >= 50 deg | met | 77.6 (tt), 77.5 (ss_cold), 80.0 deg (ff_hot) (stability, signoff sim at each corner, schematic) |
-| pm_delay | >= 50 deg | met | 59.9 (tt), 60.9 (ss_cold), 58.6 deg (ff_hot), the predict state of the first delay block (stability) |
-| pm_accumulator | >= 50 deg | met | 71.9 (tt), 71.1 (ss_cold), 84.0 deg (ff_hot) (stability) |
-| pm_common_mode | >= 50 deg | pending | 112 deg at tt and ss_cold; at ff_hot the accumulator's CMFB loop gain stays below 1, so no crossover (stability) |
+| pm_summer | >= 50 deg | pending | 49.6 (tt), 72.4 (ss_cold), 71.7 deg (ff_hot), every switch gate at the least boosted line level of that corner (stability, signoff sim at tt and the same deck by tools/run_block.py at ss_cold and ff_hot, schematic) |
+| pm_delay | >= 50 deg | pending | 32.7 (tt), 9.7 (ss_cold), 51.8 deg (ff_hot) (stability, as pm_summer) |
+| pm_accumulator | >= 50 deg | met | 60.7 (tt), 62.4 (ss_cold), 66.4 deg (ff_hot) (stability, as pm_summer) |
+| pm_common_mode | >= 50 deg | pending | 124.8 (tt), 98.0 deg (ss_cold); at ff_hot the accumulator's CMFB loop gain stays below 1, so no crossover (stability, as pm_summer) |
+| line_level_min, line_level_max (project rows) | 1.50 to 1.58 V | pending | 1.133 to 1.151 V (tt), 1.064 to 1.091 V (ss_cold), 1.259 to 1.282 V (ff_hot): zp_lines fed from zp_bias as in zp_core, on each line's switch gates (stability, as pm_summer) |
 | bias_startup | <= 0.5% | met | 2.0e-5 % (tt), 1.9e-3 % (ss_cold), 1.4e-5 % (ff_hot) (startup, CI run, schematic) |
 | model_agreement | <= 2 dB | pending | model not built |
 | image_band (stretch) | >= 60 dB | pending | model not built; the quantised coefficients alone give 66.15 dB (model/coeffs.py) |
