@@ -11,7 +11,7 @@ CORNER   ?= tt
 CELLS    := zp_ota zp_ota_acc zp_bias zp_vboost zp_clkgen zp_boost zp_sumdelay zp_adb zp_acc
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all setup netlists sim bench block test signoff main clean
+.PHONY: all setup netlists sim bench block tone test signoff main clean
 
 all: netlists
 
@@ -51,10 +51,15 @@ bench: netlists setup
 block: netlists
 	python3 tools/run_block.py $(BENCH) $(CORNER)
 
+# the whole-core tone run at one corner without the sign-off time limit, e.g.
+# make tone CORNER=ss_cold (about two hours of CPU a corner)
+tone: netlists setup
+	python3 tools/run_block.py benches/sfdr.sp $(CORNER) --post "$(PYTHON) benches/sfdr_post.py"
+
 # the whole core at typical, with its output spectrum
-main: netlists setup
-	signoff sim $(CONFIG) sfdr --corner tt
-	$(PYTHON) tools/plot_spectrum.py build/signoff/zanli_polyphase.sim.sfdr/spec/sfdr/tt doc/spectrum_tt.png
+main: CORNER = tt
+main: tone
+	$(PYTHON) tools/plot_spectrum.py build/blocks/sfdr/tt doc/spectrum_tt.png
 
 test: netlists setup
 	$(PYTHON) -m pytest -q

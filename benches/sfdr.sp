@@ -56,13 +56,13 @@ vsoa   soa_gate 0 pwl(0 0 10n 0 10.1n 1.7 11n 1.7 11.1n 0)
 xsoaprobe 0 soa_gate 0 0 sg13_lv_nmos w=1u l=0.13u
 
 .param tstop=6.05u
-.param tmax=0.2n
+.param tmax=0.1n
 .tran 1n {tstop} 0 {tmax}
 .save v(inp) v(inn) v(outp) v(outn) v(dac_clk) v(xdut.kc) v(xdut.t1p) v(xdut.t1n)
+.save v(xdut.p1a) v(xdut.e1) v(xdut.o1) v(xdut.e2) v(xdut.o2) v(xdut.e2a) v(xdut.o2a) v(xdut.s0) v(xdut.s0a) v(xdut.s1) v(xdut.s1a) v(xdut.d0) v(xdut.d1) v(xdut.d2o) v(xdut.d2e) v(xdut.kp) v(xdut.kpa) v(xdut.kc)
 
-* reltol 1e-3 with a 0.2 ns step ceiling: the generator's RC-timed instants
-* fail with larger steps, and 1e-4 costs about twice the time
-.option reltol=1e-3
+* The configuration's reltol 1e-4 with a 0.1 ns step ceiling: at reltol 1e-3
+* the generator's RC-timed instants stop the run with "timestep too small".
 
 .control
 set wr_singlescale
@@ -70,5 +70,6 @@ set wr_vecnames
 run
 rusage time traniter tranpoints
 wrdata sfdr.txt v(inp) v(inn) v(outp) v(outn) v(dac_clk) v(xdut.kc) v(xdut.t1p) v(xdut.t1n)
+wrdata lines.txt v(xdut.p1a) v(xdut.e1) v(xdut.o1) v(xdut.e2) v(xdut.o2) v(xdut.e2a) v(xdut.o2a) v(xdut.s0) v(xdut.s0a) v(xdut.s1) v(xdut.s1a) v(xdut.d0) v(xdut.d1) v(xdut.d2o) v(xdut.d2e) v(xdut.kp) v(xdut.kpa) v(xdut.kc)
 .endc
 .end

@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure import record, runlog, soa, wrdata  # noqa: E402
+from measure import lines, record, runlog, soa, wrdata  # noqa: E402
 from model import coeffs  # noqa: E402
 
 PD_FALL = 50e-9
@@ -29,12 +29,19 @@ def main():
 
     # tone record, 24 periods after the stages leave reset
     names = ["time", "v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(dac_clk)", "v(xdut.kc)"]
-    columns = wrdata.read(folder / "sfdr.txt", names)
+    columns = wrdata.drop_repeated_times(wrdata.read(folder / "sfdr.txt", names))
     after = RESET_RELEASE + RUNNING_PERIODS * record.PERIOD
     figures = record.tone_figures(columns, vdd / 2, after, design_gain_db())
     start = record.period_starts(columns["time"], columns["v(dac_clk)"], vdd / 2, after)[0]
     figures["record_start_us"] = start * 1e6
     figures["periods_before_record"] = (start - RESET_RELEASE) / record.PERIOD
+
+    # boosted line levels over the record
+    names = ["time", *(f"v(xdut.{line})" for line in record.LINES)]
+    table = wrdata.drop_repeated_times(wrdata.read(folder / "lines.txt", names))
+    least, greatest, _ = lines.level_range(table["time"], {name: table[name] for name in names[1:]}, start)
+    figures["line_level_min_v"] = least
+    figures["line_level_max_v"] = greatest
 
     # cost and stress from the log
     log = (folder / "run.log").read_text(errors="replace")

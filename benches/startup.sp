@@ -36,13 +36,15 @@ xlic   vicm vss cparasitic c=4p
 xlcm   vocm vss cparasitic c=1p
 
 .tran 1n {tend} uic
-.save i(vddb) v(bias_ok) v(vbn) v(vbp) v(vbc) v(vicm) v(vocm)
+.save i(vddb) v(bias_ok) v(vbn) v(vbp) v(vbc) v(vicm) v(vocm) v(xvbst.vref)
 
 .control
 run
 let ibias_read = 0
 let ibias_end = 0
 let ok_rise = 0
+let vref_read = 0
+let vref_end = 0
 
 * bias current 2 us after the ramp, against its settled value
 * (times repeat the .param values, which the control section cannot read)
@@ -54,6 +56,8 @@ let end_start = tend - window
 meas tran ibias_read avg i(vddb) from=$&tread to=$&read_end
 meas tran ibias_end avg i(vddb) from=$&end_start to=$&tend
 meas tran ok_rise when v(bias_ok)=0.6 rise=1
+meas tran vref_read avg v(xvbst.vref) from=$&tread to=$&read_end
+meas tran vref_end avg v(xvbst.vref) from=$&end_start to=$&tend
 
 * A reference that never starts leaves its current at leakage level, where the
 * ratio means nothing: it is reported as wholly off its operating current.
@@ -66,6 +70,18 @@ else
   echo the bias current stays below 1 uA: the reference did not start
 end
 echo ibias_err_pct = $&ibias_err_pct
+
+* zp_vboost's bandgap starts on its own; a core that rests with both PNPs off
+* leaves vref far below a junction voltage
+let vref_v = vref_end
+echo vref_settled_v = $&vref_v
+if vref_end > 0.4
+  let vref_err_pct = 100*abs(vref_read/vref_end - 1)
+else
+  let vref_err_pct = 100
+  echo vref stays below 0.4 V: the bandgap did not start
+end
+echo vref_err_pct = $&vref_err_pct
 if ok_rise > 0
   let ok_rise_us = 1e6*ok_rise
   echo bias_ok_rise_us = $&ok_rise_us

@@ -40,14 +40,13 @@ cdac   dac_clk 0 50f
 vsoa   soa_gate 0 pwl(0 0 10n 0 10.1n 1.7 11n 1.7 11.1n 0)
 xsoaprobe 0 soa_gate 0 0 sg13_lv_nmos w=1u l=0.13u
 
-.param tmax=0.2n
+.param tmax=0.1n
 .tran 1n 3u 0 {tmax}
 .save i(vdd) v(inp) v(inn) v(outp) v(outn) v(bias_ok)
 .save v(xdut.p1a) v(xdut.e1) v(xdut.o1) v(xdut.e2) v(xdut.o2) v(xdut.e2a) v(xdut.o2a) v(xdut.s0) v(xdut.s0a) v(xdut.s1) v(xdut.s1a) v(xdut.d0) v(xdut.d1) v(xdut.d2o) v(xdut.d2e) v(xdut.kp) v(xdut.kpa) v(xdut.kc) v(xdut.t1p) v(xdut.t1n) v(xdut.t2p) v(xdut.t2n) v(xdut.t3p) v(xdut.t3n) v(xdut.t4p) v(xdut.t4n) v(xdut.vicm) v(xdut.vocm)
 
-* reltol 1e-3 with a 0.2 ns step ceiling: the generator's RC-timed instants
-* fail with larger steps, and 1e-4 costs about twice the time
-.option reltol=1e-3
+* The configuration's reltol 1e-4 with a 0.1 ns step ceiling: at reltol 1e-3
+* the run stops with "timestep too small" at the bandgap of zp_vboost.
 
 .control
 set wr_singlescale

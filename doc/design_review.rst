@@ -241,13 +241,13 @@ corners and the filter's own transient in an ideal model.
      - serious
      - Lines regulated to an absolute 1.50 to 1.58 V, switches on the upper part of the swing sized for their slot.
      - clock bench (level and switch resistance at 1.08 and 1.32 V); SOA rows
-     - Settled level 1.503 to 1.562 V at tt, 1.435 to 1.553 V at ss_cold (kc 10/0.13 um at 0.8 V: 890 to 973 ohm), 1.561 to 1.589 V at ff_hot (clock.sp, reltol 1e-4); not met; open (S3).
+     - Lines 1.527 to 1.536 V (tt), 1.507 to 1.546 V (ss_cold, kc 10/0.13 um at 0.8 V: 420 to 480 ohm) and 1.531 to 1.548 V (ff_hot) with zp_clkgen and zp_bias (clock.sp); see R1.
    * - V2
      - 100 uA of booster charge at six instants a period could droop vboost by 42 mV.
      - serious
      - Bootstrap capacitors recharge from vboost over each line's low time; droop of 5 mV or less.
      - clock bench prints the largest droop of vboost
-     - vboost droops 14 to 28 mV (clock.sp); not met; open (S4).
+     - vboost droops 6.9 mV (tt), 14.7 mV (ss_cold) and 8.0 mV (ff_hot) on a 118 pF reservoir (clock.sp); not met; open.
    * - V3
      - The SFDR record could start before valid, 4 to 12 running periods in, costing up to 20 dB.
      - serious
@@ -306,15 +306,15 @@ faults below. Each is open unless its fix is named.
    * - S3
      - vboost in its own cell zp_vboost, holding (vdd + vboost)/2 at a MOS diode: the settled line level spans 1.455 to 1.598 V, lines overshoot to 1.656 V (ff_hot) and 1.687 V (ss, -20 C, 1.32 V) for 0.03 to 0.23 ns at each rise, and kc at 1.455 V gives 897 to 966 ohm on a 10/0.13 um switch at 0.8 V.
      - serious
-     - regulate a replica line against a reference that does not move with process and temperature, aim near 1.53 V, remove the overshoot; not done
+     - regulate a replica line against a reference that does not move with process and temperature, aim near 1.53 V, remove the overshoot; the reference is now a bandgap (R1)
      - benches/blocks/clock.sp; soa_reports rows
-     - open
+     - see R1
    * - S4
      - Boosters without the shared pre-drive and kick signals: the 60 MHz lines (kc, kp, kpa) do not recharge their bootstrap capacitors within their 10 ns low time at ss_cold, and vboost ripples 22 to 41 mV, so kc's level, and the three branches' switch resistance, depends on the slot.
      - serious
-     - pre-drive kc, kp and kpa to vdd or widen the recharge devices, and a faster vboost; not done
+     - pre-drive kc, kp and kpa to vdd or widen the recharge devices, and a faster vboost; recharge devices widened
      - benches/blocks/clock.sp
-     - open
+     - kp and kpa sit about 25 mV below the other lines at ss_cold (boost_level); open
    * - S5
      - A clock system of 448 transistors (zp_clkgen 324) with RC-timed instants: 17 s of CPU a period alone and about 30 s for the whole macro, over the 20 s budget; at ss_cold the rise comes 1.7 ns after the normal fall.
      - blocking
@@ -345,3 +345,26 @@ faults below. Each is open unless its fix is named.
      - instants timed by gate delays, then no ceiling (as S5)
      - cpu_s_per_period of the sfdr and wakeup benches
      - open
+
+6. Line level in the core
+------------------------------------------------------------------------------
+
+The finding below came from runs of the built core, not from a review reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 24 18 14
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run or test
+     - Result so far
+   * - R1
+     - Stability passed on 1.54 V gates while the lines reached 1.13 V (tt) and 1.06 V (ss_cold).
+     - blocking
+     - Bandgap vboost reference; boosters sized for their routes.
+     - stability (line_level rows)
+     - Lines 1.510 to 1.548 V at every corner; pm rows met.
+

@@ -63,3 +63,39 @@ def cluster_timing(time, clk, lines, pairs, gap_level, after=0.0):
     if not gaps or not advances:
         raise MeasureError("no cluster holds both a fall and a rise, or an advanced fall and its partner")
     return float(min(gaps)), float(min(advances)), len(clk_edges)
+
+
+def high_levels(time, value, after, threshold=0.75, settle=1e-9, early=0.3e-9):
+    """(least, greatest) level of a boosted line while it is high, over its high windows after the given time.
+
+    A window opens settle after the line rises through the threshold and
+    closes early before it falls through it again, so the edges and their
+    ringing stay out.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or not np.all(np.isfinite(value)):
+        raise MeasureError("a line waveform is missing samples or holds a non-number")
+    rises, falls = crossings(time, value, threshold)
+    lows, highs = [], []
+    for rise in rises[rises >= after]:
+        later = falls[falls > rise]
+        if not len(later):
+            break
+        inside = (time >= rise + settle) & (time <= later[0] - early)
+        if np.any(inside):
+            lows.append(value[inside].min())
+            highs.append(value[inside].max())
+    if not lows:
+        raise MeasureError(f"no whole high window after {after:.4g} s")
+    return float(min(lows)), float(max(highs))
+
+
+def level_range(time, lines, after):
+    """Least and greatest high level over every line, and each line's least level."""
+    if not lines:
+        raise MeasureError("no lines to read")
+    levels = {name: high_levels(time, value, after) for name, value in lines.items()}
+    least = min(low for low, _ in levels.values())
+    greatest = max(high for _, high in levels.values())
+    return least, greatest, {name: low for name, (low, _) in levels.items()}

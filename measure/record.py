@@ -71,7 +71,7 @@ def tone_spectra(columns, threshold, after):
     output = columns["v(outp)"] - columns["v(outn)"]
     # input period n comes out in period n + 1, branch p in slot 2p + 1
     slots = (starts[1:, None] + 2 * SLOT * np.arange(3)).ravel()
-    ends = correct_slot_ends(time, columns["v(kc)"], starts[1:])
+    ends = correct_slot_ends(time, columns["v(xdut.kc)"], starts[1:])
     point = analyse(sample_at(time, output, ends - READ_EARLY), TONE_BIN)
     average = analyse(slot_averages(time, output, slots, 2 * SLOT), TONE_BIN)
     return point, average, analyse(inputs, TONE_BIN)

@@ -48,11 +48,16 @@ def period_means(time, value, start, period, count):
     return np.diff(cumulative) / period
 
 
+SETTLED_PERIODS = 8
+
+
 def wake_time(period_ends, series, tolerances):
     """Earliest instant after which every series stays within its tolerance of its own last value.
 
     period_ends are the times at which the samples of each series were taken;
-    series and tolerances are matched lists. A series that never settles raises.
+    series and tolerances are matched lists. A series that leaves its tolerance
+    within its last SETTLED_PERIODS samples has not settled by the end of the
+    run, so no wake-up time can be read from it, and it raises.
     """
     period_ends = np.asarray(period_ends, dtype=float)
     latest = period_ends[0]
@@ -61,7 +66,7 @@ def wake_time(period_ends, series, tolerances):
         if len(samples) != len(period_ends) or not np.all(np.isfinite(samples)):
             raise MeasureError("a series does not match its sample times or holds nan")
         outside = np.abs(samples - samples[-1]) > tolerance
-        if outside[-2:].any():
+        if outside[-SETTLED_PERIODS:].any():
             raise MeasureError("a series is still moving at the end of the run")
         if outside.any():
             latest = max(latest, period_ends[np.flatnonzero(outside)[-1] + 1])

@@ -45,6 +45,15 @@ def read(path, names):
     return {name: table[:, index] for name, index in columns.items()}
 
 
+def drop_repeated_times(columns):
+    """The table without rows that repeat the previous time point, which ngspice writes at some breakpoints."""
+    time = columns["time"]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("the time scale runs backwards")
+    keep = np.concatenate([[True], np.diff(time) > 0])
+    return {name: values[keep] for name, values in columns.items()}
+
+
 def strictly_rising(time, where):
     if np.any(np.diff(time) <= 0):
         raise MeasureError(f"{where}: the scale does not rise steadily")

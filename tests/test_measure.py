@@ -96,9 +96,9 @@ def test_period_means():
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_wake_time_takes_the_later_series(order):
-    ends = np.arange(1, 11) * 1.0
-    early = np.array([0, 5, 9, 10, 10, 10, 10, 10, 10, 10], dtype=float)
-    late = np.array([0, 0, 0, 0, 0, 3, 4.99, 5, 5, 5], dtype=float)
+    ends = np.arange(1, 17) * 1.0
+    early = np.array([0, 5, 9] + [10] * 13, dtype=float)
+    late = np.array([0, 0, 0, 0, 0, 3, 4.99] + [5] * 9, dtype=float)
     series, tolerances = [early, late], [0.05, 0.05]
     if order:
         series, tolerances = series[::-1], tolerances[::-1]
@@ -108,6 +108,16 @@ def test_wake_time_takes_the_later_series(order):
 def test_wake_time_rejects_moving_end():
     with pytest.raises(MeasureError):
         settling.wake_time([1, 2, 3], [[0, 1, 2]], [0.1])
+
+
+def test_wake_time_rejects_a_slow_drift_at_the_end():
+    # one tenth of the tolerance a period: the last two samples agree, the last eight do not
+    ends = np.arange(1, 21) * 1.0
+    drifting = np.concatenate([np.zeros(8), 0.01 * np.arange(12)])
+    with pytest.raises(MeasureError):
+        settling.wake_time(ends, [drifting], [0.05])
+    settled = np.concatenate([np.zeros(8), [0.1, 0.2, 0.3, 0.3], np.full(8, 0.3)])
+    assert settling.wake_time(ends, [settled], [0.05]) == 11.0
 
 
 # ------------------------------------------------------------------------------
@@ -166,6 +176,18 @@ def test_wrdata_fails_on_bad_tables(tmp_path, text):
         wrdata.read(path, ["time", "v(outp)"])
     with pytest.raises(MeasureError):
         wrdata.read(tmp_path / "missing.txt", ["time"])
+
+
+def test_repeated_time_points_are_dropped():
+    columns = {"time": np.array([0.0, 1e-9, 1e-9, 2e-9]), "v(a)": np.array([0.0, 1.0, 1.5, 2.0])}
+    kept = wrdata.drop_repeated_times(columns)
+    assert kept["time"] == pytest.approx([0.0, 1e-9, 2e-9])
+    assert kept["v(a)"] == pytest.approx([0.0, 1.0, 2.0])
+
+
+def test_backward_time_fails():
+    with pytest.raises(MeasureError):
+        wrdata.drop_repeated_times({"time": np.array([0.0, 2e-9, 1e-9]), "v(a)": np.zeros(3)})
 
 
 # ------------------------------------------------------------------------------
@@ -381,3 +403,56 @@ def test_decay_tau_rejects_growth_and_flat_input():
         settling.decay_tau(time, 1e-3 * np.exp(time / 2e-9), 0.0, 10e-9)
     with pytest.raises(MeasureError):
         settling.decay_tau(time, np.full_like(time, 0.1), 0.0, 10e-9)
+
+
+def boosted(time, level, droop=0.0, ring=0.0):
+    """A line high at level from 10 to 18 ns and 60 to 68 ns, drooping linearly by droop over each
+    window and ringing ring above level for the first 0.5 ns after each rise."""
+    value = np.zeros_like(time)
+    for rise in (10e-9, 60e-9):
+        high = (time >= rise) & (time < rise + 8e-9)
+        value[high] = level - droop * (time[high] - rise) / 8e-9
+        value[high & (time < rise + 0.5e-9)] += ring
+    return value
+
+
+def test_high_level_of_known_line():
+    time = np.arange(0, 80e-9, 5e-12)
+    low, high = lines.high_levels(time, boosted(time, 1.54, droop=0.02, ring=0.1), 0.0)
+    # the window closes 0.3 ns before the fall, where the droop has reached 0.02 * 7.7 / 8
+    assert low == pytest.approx(1.54 - 0.02 * 7.7 / 8, abs=2e-4)
+    assert high == pytest.approx(1.54 - 0.02 * 1.0 / 8, abs=2e-4)
+
+
+def test_high_level_keeps_windows_after_the_given_time():
+    time = np.arange(0, 80e-9, 5e-12)
+    value = boosted(time, 1.54)
+    value[(time > 10e-9) & (time < 18e-9)] = 1.30
+    low, _ = lines.high_levels(time, value, 30e-9)
+    assert low == pytest.approx(1.54, abs=1e-6)
+    low, _ = lines.high_levels(time, value, 0.0)
+    assert low == pytest.approx(1.30, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_level_range_takes_least_and_greatest_line(order):
+    time = np.arange(0, 80e-9, 5e-12)
+    levels = {"a": 1.51, "b": 1.56}
+    least, greatest, each = lines.level_range(time, {name: boosted(time, levels[name]) for name in order}, 0.0)
+    assert least == pytest.approx(1.51, abs=1e-6)
+    assert greatest == pytest.approx(1.56, abs=1e-6)
+    assert each == pytest.approx(levels, abs=1e-6)
+
+
+def test_high_level_rejects_bad_input():
+    time = np.arange(0, 80e-9, 5e-12)
+    with pytest.raises(MeasureError):
+        lines.high_levels(time, np.zeros_like(time), 0.0)
+    value = boosted(time, 1.54)
+    value[100] = np.nan
+    with pytest.raises(MeasureError):
+        lines.high_levels(time, value, 0.0)
+    with pytest.raises(MeasureError):
+        lines.high_levels(time, boosted(time, 1.54), 70e-9)
+    with pytest.raises(MeasureError):
+        lines.level_range(time, {}, 0.0)

@@ -49,7 +49,7 @@ def bench_table(gain=0.5, image=0.0, image_upper=0.0, predict_error=0.0, predict
     kc = np.where((period >= 0) & (within < slot_end) & (within >= 0), 1.5, 0.0)
     kc[period < 0] = 0.0
     return {"time": time, "v(dac_clk)": dac_clk, "v(inp)": 0.6 + x / 2, "v(inn)": 0.6 - x / 2,
-            "v(outp)": 0.6 + y / 2, "v(outn)": 0.6 - y / 2, "v(kc)": kc}
+            "v(outp)": 0.6 + y / 2, "v(outn)": 0.6 - y / 2, "v(xdut.kc)": kc}
 
 
 def test_gain_and_image_of_known_run():
@@ -98,10 +98,10 @@ def test_worse_record_counts_when_it_is_the_point_one():
 
 def test_missing_correct_slot_line_fails():
     table = bench_table()
-    table["v(kc)"] = np.zeros_like(table["time"])
+    table["v(xdut.kc)"] = np.zeros_like(table["time"])
     with pytest.raises(MeasureError):
         record.tone_figures(table, 0.6, 0.0, design_gain_db=0.0)
-    del table["v(kc)"]
+    del table["v(xdut.kc)"]
     with pytest.raises(KeyError):
         record.tone_figures(table, 0.6, 0.0, design_gain_db=0.0)
 

@@ -23,7 +23,7 @@ RUNNING_PERIODS = 24
 
 def main(run_folder, path, vdd=1.2):
     names = ["time", "v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(dac_clk)", "v(xdut.kc)"]
-    columns = wrdata.read(Path(run_folder) / "sfdr.txt", names)
+    columns = wrdata.drop_repeated_times(wrdata.read(Path(run_folder) / "sfdr.txt", names))
     point, average, _ = record.tone_spectra(columns, vdd / 2, RESET_RELEASE + RUNNING_PERIODS * record.PERIOD)
     frequency = np.arange(len(point.levels_dbc)) / (record.RECORD_PERIODS * record.PERIOD) / 1e6
     figure, axes = plt.subplots(figsize=(7, 3.6))

@@ -25,7 +25,8 @@ MODELS = KIT / "libs.tech/ngspice/models"
 STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 LIBRARIES = {"mos": ("cornerMOSlv.lib", {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}),
              "res": ("cornerRES.lib", {"typ": "res_typ", "wcs": "res_wcs", "bcs": "res_bcs"}),
-             "cap": ("cornerCAP.lib", {"typ": "cap_typ", "wcs": "cap_wcs", "bcs": "cap_bcs"})}
+             "cap": ("cornerCAP.lib", {"typ": "cap_typ", "wcs": "cap_wcs", "bcs": "cap_bcs"}),
+             "hbt": ("cornerHBT.lib", {"typ": "hbt_typ", "wcs": "hbt_wcs", "bcs": "hbt_bcs"})}
 
 
 def corners():
@@ -50,7 +51,7 @@ def cells_text(folder):
 def corner_text(corner, vdd, temp):
     mos_file, mos_names = LIBRARIES["mos"]
     lines = [f".lib {MODELS / mos_file} {mos_names[corner['process']]}"]
-    for key in ("res", "cap"):
+    for key in ("res", "cap", "hbt"):
         library, names = LIBRARIES[key]
         lines.append(f".lib {MODELS / library} {names[corner.get(key, 'typ')]}")
     lines += [f".temp {temp}", f".param vdd={vdd}", ".option num_threads=1 method=gear reltol=1e-4",
@@ -67,6 +68,7 @@ def main():
     parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE", help="a .param that overrides the deck's")
     parser.add_argument("--option", action="append", default=[], metavar="NAME=VALUE", help="an .option after the deck's own")
     parser.add_argument("--tag", default="", help="suffix of the run folder")
+    parser.add_argument("--post", help="command run after the deck in the project root, with SIGNOFF_DIR, _CORNER, _VDD and _TEMP set")
     args = parser.parse_args()
 
     table = corners()
@@ -107,6 +109,9 @@ def main():
     print(f"log: {folder / 'run.log'}")
     if done.returncode or re.search(r"(?m)^\s*Error", text):
         sys.exit(1)
+    if args.post:
+        settings = dict(environment, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=args.corner, SIGNOFF_VDD=f"{vdd:g}", SIGNOFF_TEMP=f"{temp:g}")
+        sys.exit(subprocess.run(args.post, shell=True, cwd=ROOT, env=settings).returncode)
 
 
 if __name__ == "__main__":

@@ -17,9 +17,10 @@ from measure.wrdata import MeasureError  # noqa: E402
 
 TCLK = 25e-9 / 3
 PERIOD = 50e-9
-WINDOW_START = 350e-9
+WINDOW_START = 1550e-9
 COLUMNS = ("p1 p2 dac_clk p1a e1 o1 e2 o2 e2a o2a s0 s0a s1 s1a d0 d1 d2o d2e kp kpa kc rst rst_b vboost clk "
-           "i_ron pd xbe2.x xbe2.b xbkc.x xbkc.b xbkpa.x xbkpa.b xbs0a.x xbs0a.b e2_b kc_b kpa_b s0a_b").split()
+           "i_ron pd xlines.xbe2.x xlines.xbe2.b xlines.xbe2.ia xlines.xbkc.x xlines.xbkc.b xlines.xbkc.ia "
+           "xlines.xbkpa.x xlines.xbkpa.b xlines.xbkpa.ia xlines.xbs0a.x xlines.xbs0a.b xlines.xbs0a.ia e2_b kc_b kpa_b s0a_b").split()
 BOOSTED = "p1a e1 o1 e2 o2 e2a o2a s0 s0a s1 s1a d0 d1 d2o d2e kp kpa kc".split()
 SUPPLY_LINES = ("p1", "p2", "dac_clk")
 ADVANCED = {"p1a": ("p1", "e1", "o1"), "e2a": ("e2", "s0"), "o2a": ("o2", "s0"), "s0a": ("s0",), "s1a": ("s1",),
@@ -71,31 +72,16 @@ def pattern_errors(time, column, clock_edges, vdd):
     return errors
 
 
-def high_level(time, column):
-    """Least and largest level of every boosted line from 1 ns after its rise to 0.3 ns before its fall."""
-    low, high = np.inf, -np.inf
-    for name in BOOSTED:
-        wave = column[name]
-        rises = rising_edges(time, wave, 0.75)
-        falls = falling_edges(time, wave, 0.75)
-        for start in rises[rises >= WINDOW_START]:
-            later = falls[falls > start]
-            stop = later[0] if len(later) else time[-1]
-            inside = (time > start + 1e-9) & (time < stop - 0.3e-9)
-            if inside.any():
-                low, high = min(low, wave[inside].min()), max(high, wave[inside].max())
-    return low, high
-
-
 def stress(time, column, vdd):
     """Largest voltage across any terminal pair of the probed boosters, and the largest forward bias."""
     window = time >= WINDOW_START
     worst, forward = 0.0, -np.inf
     for name in PROBED:
-        x, b, out, inb = (column[f"xb{name}.x"], column[f"xb{name}.b"], column[name], column[f"{name}_b"])
+        x, b, out, gate = (column[f"xlines.xb{name}.x"], column[f"xlines.xb{name}.b"], column[name],
+                           column[f"xlines.xb{name}.ia"])
         supply, boost, ground = np.full_like(x, vdd), column["vboost"], np.zeros_like(x)
-        devices = [(x, out, inb, x), (out, inb, ground, ground), (x, out, boost, x), (boost, inb, x, ground),
-                   (b, inb, supply, supply), (b, inb, ground, ground)]
+        devices = [(x, out, gate, x), (out, gate, ground, ground), (x, out, boost, x), (boost, gate, x, ground),
+                   (b, gate, supply, supply), (b, gate, ground, ground)]
         for terminals in devices:
             for i in range(4):
                 for j in range(i + 1, 4):
@@ -128,7 +114,10 @@ def main():
         gap, advance, _ = line_timing.cluster_timing(time, column["clk"], lines, ADVANCED, 0.1 * args.vdd, WINDOW_START)
     except MeasureError as error:
         fail(str(error))
-    low, high = high_level(time, column)
+    try:
+        low, high, _ = line_timing.level_range(time, {name: column[name] for name in BOOSTED}, WINDOW_START)
+    except MeasureError as error:
+        fail(str(error))
     window = time >= WINDOW_START
     kc_rises = rising_edges(time, column["kc"], 0.75)
     kc_falls = falling_edges(time, column["kc"], 0.75)

@@ -15,7 +15,7 @@ and offset compensation for direct digital frequency synthesizer" (U, Neves, Mar
            +---- x, t1..t4 ---> [zp_acc: b' array, three branches, hold] ---> outp/outn
  clk ----> [zp_clkgen] --> 18 logic lines --> [zp_boost] x 18 --> switch gates;  p1 p2 dac_clk rst
  pd -----> [zp_bias] --> vbn vbc vbp, Vocm, replica Vicm, bias_ok --> zp_clkgen reset
-           [zp_vboost] --> vboost, the boosters' reference
+           [zp_vboost: bandgap and regulator] --> vboost, the boosters' supply
 ```
 
 ## 1. Results
@@ -29,33 +29,38 @@ extracted layout yet. Rows not met stand in signoff/pending with their reason.
 | sfdr, every corner | >= 48 dBc | pending | no figure: the whole-core tone run stops with "timestep too small" at 2.195 us (tt) and 1.671 us (ss_cold), before its record at 2.75 us (sfdr, CI run, schematic); at ff_hot the run was still going after 70 minutes when this cut was recorded |
 | sfdr_typical | >= 52 dBc at tt | pending | as sfdr |
 | passband_gain | +/- 0.2 dB | pending | as sfdr |
-| acc_settling | <= 7 ns, 40 samples at ss_cold | pending | 6.59 to 7.06 ns over the 40 samples (settle, CI run, schematic, hand-written line sources, which the review found optimistic) |
+| acc_settling | <= 7 ns, 40 samples at ss_cold | pending | 6.59 to 7.06 ns over the 40 samples (settle, CI run of the second cut, schematic, hand-written line sources, which the review found optimistic) |
 | offset | < 6 mV, 3 sigma | pending | bench and model not built |
-| wakeup | <= 2 us | pending | 2.25 us (tt), 2.15 us (ff_hot); at ss_cold the run stops with "timestep too small" at 2.703 us (wakeup, CI run, schematic) |
-| idd_running | <= 9 mA at tt | met | 5.68 mA (wakeup, tt, CI run, schematic); 9.09 mA at ff_hot for information |
-| idd_powered_down | <= 2 uA at tt | met | 0.069 uA (wakeup, tt, CI run, schematic, taken from the transient with clk running); 2.34 uA at ff_hot for information |
-| pm_summer | >= 50 deg | pending | 49.6 (tt), 72.4 (ss_cold), 71.7 deg (ff_hot), every switch gate at the least boosted line level of that corner (stability, signoff sim at tt and the same deck by tools/run_block.py at ss_cold and ff_hot, schematic) |
-| pm_delay | >= 50 deg | pending | 32.7 (tt), 9.7 (ss_cold), 51.8 deg (ff_hot) (stability, as pm_summer) |
-| pm_accumulator | >= 50 deg | met | 60.7 (tt), 62.4 (ss_cold), 66.4 deg (ff_hot) (stability, as pm_summer) |
-| pm_common_mode | >= 50 deg | pending | 124.8 (tt), 98.0 deg (ss_cold); at ff_hot the accumulator's CMFB loop gain stays below 1, so no crossover (stability, as pm_summer) |
-| line_level_min, line_level_max (project rows) | 1.50 to 1.58 V | pending | 1.133 to 1.151 V (tt), 1.064 to 1.091 V (ss_cold), 1.259 to 1.282 V (ff_hot): zp_lines fed from zp_bias as in zp_core, on each line's switch gates (stability, as pm_summer) |
-| bias_startup | <= 0.5% | met | 2.0e-5 % (tt), 1.9e-3 % (ss_cold), 1.4e-5 % (ff_hot) (startup, CI run, schematic) |
+| wakeup | <= 2 us | pending | fails at every corner, tt included, with no figure: the output common mode is still moving when the bench's window ends 2.5 us after pd falls, by +10.9 mV (tt), -51.6 mV (ss_cold), +9.1 mV (ff_hot) and -56.5 mV (ss, -20 C, 1.32 V) over its last ten periods, so it is not within 5 mV of a settled value anywhere in the window (wakeup by tools/run_block.py and wakeup_post.py at each corner, schematic) |
+| idd_running | <= 9 mA at tt | met | 6.08 mA (wakeup, tt, as for wakeup); 3.61 mA at ss_cold and 9.50 mA at ff_hot for information |
+| idd_powered_down | <= 2 uA at tt | met | 0.131 uA (wakeup, tt, as for wakeup, taken from the transient with clk running); 0.008 uA at ss_cold and 3.38 uA at ff_hot for information |
+| pm_summer | >= 50 deg | met | 77.3 (tt), 76.5 (ss_cold), 79.5 deg (ff_hot), every switch gate at the least line level of that corner's run (stability: signoff sim at tt, the same deck by tools/run_block.py and stability_post.py at ss_cold and ff_hot, schematic) |
+| pm_delay | >= 50 deg | met | 59.5 (tt), 59.9 (ss_cold), 58.3 deg (ff_hot), the predict state of the first delay block (stability, as pm_summer) |
+| pm_accumulator | >= 50 deg | met | 71.3 (tt), 70.0 (ss_cold), 82.9 deg (ff_hot) (stability, as pm_summer) |
+| pm_common_mode | >= 50 deg | pending | 112.2 (tt), 112.5 deg (ss_cold); at ff_hot the accumulator's CMFB loop gain stays below 1, so no crossover (stability, as pm_summer) |
+| bias_startup | <= 0.5% | met | 0 % at the printed precision (tt), 1.8e-3 % (ss_cold), 0 % (ff_hot) (startup: signoff sim at tt, tools/run_block.py at ss_cold and ff_hot, schematic) |
 | model_agreement | <= 2 dB | pending | model not built |
 | image_band (stretch) | >= 60 dB | pending | model not built; the quantised coefficients alone give 66.15 dB (model/coeffs.py) |
 | sfdr_yield (stretch) | >= 95% | pending | model not built |
 | seq_bench, seq_setup_slack, seq_hold_slack, seq_route_drc | see the specification | pending | zp_seq not built |
-| soa_reports, soa_reports_high_supply (project rows) | 0 reports | pending | 544,976 (tt), 453,257 (ff_hot) and 1,186,930 (ss, -20 C, 1.32 V) reports after the initial transient solution, many from rejected Newton iterates; the waveforms give at most 1.28, 1.37 and 1.45 V from a boosted line to a switched node (wakeup, CI run) |
+| line_level_min, line_level_max (project rows) | 1.50 to 1.58 V | met | 1.527 to 1.540 V (tt), 1.510 to 1.545 V (ss_cold), 1.531 to 1.548 V (ff_hot): zp_lines fed from zp_bias as in zp_core, on each line's switch gates and estimated route (stability, as pm_summer) |
+| vboost_startup (project row) | <= 0.5% | met | 0 % at the printed precision (tt), 2.2e-4 % (ss_cold), 0 % (ff_hot) (startup, as bias_startup) |
+| soa_reports, soa_reports_high_supply (project rows) | 0 reports | pending | 928 (tt), 265 (ss_cold), 9,905 (ff_hot) and 122,678 (ss, -20 C, 1.32 V) reports after the initial transient solution, worst excess 0.24, 0.41, 3.16 and 0.48 V, many from rejected Newton iterates; the saved waveforms give a highest line of 1.568, 1.591, 1.574 and 1.559 V and at most 1.567, 1.579, 1.547 and 1.553 V from a boosted line to a switched node (wakeup, as for wakeup) |
 
-In the whole core the boosted lines reach only 1.30 V at tt, 1.39 V at ff_hot and 1.50 V at ss,
--20 C, 1.32 V (line_high_v of the wakeup runs), against 1.50 to 1.59 V in the clock bench, whose
-vbn comes from a stand-in diode rather than zp_bias; the switches of the signal path therefore run
-with far less drive than they were sized for.
+The boosted lines hold 1.518 to 1.536 V (tt), 1.514 to 1.545 V
+(ss_cold), 1.519 to 1.548 V (ff_hot) and 1.508 to 1.529 V (ss, -20 C, 1.32 V) over the last ten
+periods of the whole-core wakeup runs, and 1.518 to 1.536 V (tt), 1.516 to 1.545 V (ss_cold) and
+1.519 to 1.548 V (ff_hot) over the sfdr records, with an estimated route load on each line. The
+output spectrum at tt is drawn in doc/spectrum_tt.png (make main).
 
-The whole macro costs about 33 s of CPU per input period at tt on average over the first 2.2 us
-(1,457 s for 44 periods, 20 of them before the clocks start; sfdr, CI run), against the budget of
-20 s. The clock system alone costs about 17 s (clock.sp). The simulator tolerance (reltol 1e-3 with a
-0.2 ns step ceiling) was not chosen by the planned comparison with a reltol 3e-5 run: that run did
-not reach the end of its ten running periods within this cut.
+![spectrum at tt](doc/spectrum_tt.png)
+
+The whole macro costs 58.6 s of CPU per input period at tt on average over its 6.05 us sfdr run
+(7,036 s, 2,508 time points a period; 59.8 and 59.3 s at ss_cold and ff_hot, three runs side by
+side on the machine), against the budget of 20 s. The 0.1 ns step ceiling alone forces 500 points
+a period; at reltol 1e-3 the whole-core runs stop with "timestep too small" at the instants of
+zp_clkgen and at the bandgap. The wakeup runs cost 53.6 to 59.9 s a period. The simulator tolerance
+was not chosen by the planned comparison with a reltol 3e-5 run.
 
 Block figures from the design runs (schematic) are listed below.
 
@@ -68,12 +73,14 @@ Block figures from the design runs (schematic) are listed below.
 | complex error at the tone: summer, t2, t3, t4 | 5.7e-3, 1.3e-3, 7.4e-4, 8.4e-4 (tt); 1.9e-2, 3.1e-3, 1.4e-3, 1.8e-3 (ss_cold); 7.6e-3, 1.9e-3, 1.0e-3, 1.2e-3 (ff_hot), with predict copies of half the main capacitors | benches/blocks/delay_line.sp |
 | output common-mode step between slots, t1 to t4 | 3.1 / 3.2 / 1.6 / 1.2 mV (tt), 4.5 mV or less at every corner | benches/blocks/delay_line.sp |
 | accumulator correct-slot tau, settle time, branch reset residual | 1.23 ns, 6.91 ns, 5.3e-5 % or less (ss_cold, one nominal sample, C_e 24 units) | benches/settle.sp |
-| clock lines: least gap, least advance | 0.695 and 0.514 ns (tt), 0.693 and 0.719 ns (ss_cold, reltol 1e-4), 0.768 and 0.419 ns (ff_hot, reltol 1e-4) | benches/blocks/clock.sp |
-| boosted level while high, and peak | 1.503 to 1.562 V, 1.602 V (tt); 1.435 to 1.553 V (ss_cold); 1.561 to 1.589 V, 1.656 V (ff_hot); 1.577 to 1.635 V, 1.687 V (ss, -20 C, 1.32 V) | benches/blocks/clock.sp, reltol 1e-4 |
-| vboost droop at a shared fall | 21.0 mV (tt), 14.1 mV (ss_cold), 27.8 mV (ff_hot) | benches/blocks/clock.sp |
-| clock system cost at tt, reltol 1e-3 | 17.1 s of CPU, 721 time points and 3,442 iterations per input period | benches/blocks/clock.sp |
+| clock lines: least gap, least advance | 0.890 and 0.547 ns (tt), 1.032 and 0.779 ns (ss_cold), 0.815 and 0.437 ns (ff_hot) | benches/blocks/clock.sp (zp_clkgen, zp_lines and zp_bias, reltol 1e-4) |
+| boosted level while high, with zp_clkgen | 1.527 to 1.536 V (tt), 1.507 to 1.546 V (ss_cold), 1.531 to 1.548 V (ff_hot); kc 10/0.13 um at 0.8 V: 283 to 294, 420 to 480 and 206 to 212 ohm | benches/blocks/clock.sp |
+| boosted level while high, and highest line or bootstrap node, on source drives after a pd release | 1.527 to 1.541 V, 1.588 V (tt); 1.509 to 1.545 V, 1.599 V (ss_cold); 1.531 to 1.548 V, 1.594 V (ff_hot); 1.512 to 1.531 V, 1.584 V (ss, -20 C, 1.32 V); 1.537 to 1.550 V, 1.597 V (ff, 85 C, 1.08 V); no SOA report after the initial solution but at ss_cold (75, at most 12 mV over) | benches/blocks/boost_level.sp with boost_level_post.py |
+| vboost droop at a shared fall | 6.9 mV (tt), 14.7 mV (ss_cold), 8.0 mV (ff_hot) | benches/blocks/clock.sp |
+| vboost after pd falls: within 0.5% of its idle level, and its shift from idle to running lines | 0.67 us and 5.0 mV (tt), 1.01 us and 8.5 mV (ss_cold), 0.57 us and 4.0 mV (ff_hot), 1.08 us and 7.7 mV (ss, -20 C, 1.32 V), 0.62 us and 7.4 mV (ff, 85 C, 1.08 V) | benches/blocks/boost_level.sp |
+| clock system cost at tt | 577 s of CPU, 52,113 time points and 179,936 iterations for the 1.82 us run, whose first 1.5 us hold zp_clkgen in reset until bias_ok | benches/blocks/clock.sp, reltol 1e-4 |
 | signal path with ideal lines, cost at tt, reltol 1e-3 | 8.3 s of CPU and about 500 time points per input period | whole signal path of the first integration, ideal 50-ohm line sources |
-| transistors: zp_clkgen, zp_boost, zp_vboost | 324, 6 per line (18 lines), 16 | netlists |
+| transistors: zp_clkgen, zp_boost, zp_vboost | 324, 10 per line (18 lines), 25 and two pnpMPA | netlists |
 | capacitors | 644 unit cells per side, both banks of branch 2 and every predict copy | model/coeffs.py |
 
 ## 2. Use
@@ -85,20 +92,20 @@ Two commands do all the set-up on a fresh machine (Python packages go into .venv
 
 | command | what it does |
 |---|---|
-| `make main` | netlists the schematics, runs the whole core at typical (bench sfdr) and prints its figures, then writes doc/spectrum_tt.png |
+| `make main` | netlists the schematics, runs the whole core at typical (the sfdr deck, to its end) and prints its figures, then writes doc/spectrum_tt.png |
 | `make test` | netlists the schematics and passes the unit tests |
 
-Other targets: `make bench BENCH=settle CORNER=ss_cold` runs one sign-off bench at one corner,
+Other targets: `make tone CORNER=ss_cold` runs the sfdr deck to its end at one corner,
+`make bench BENCH=settle CORNER=ss_cold` runs one sign-off bench at one corner,
 `make block BENCH=delay_line CORNER=tt` runs one block bench of benches/blocks at one corner, and
 `make signoff` runs the whole sign-off configuration. CI (.ci/run) runs the tests and then
 `signoff run` on every configuration in signoff/.
 
-The clean-clone CI run of this cut took about 2 minutes of set-up and netlisting and 123 s of
-unit tests, then ran the sign-off benches in parallel on 8 cores. Their wall times were: settle
-about 55 s a sample over its 40 samples, stability 18 s and startup 70 s a corner, wakeup 27 to 33
-minutes a corner, and sfdr 24 minutes at tt and 13 minutes at ss_cold until each run stopped with
-"timestep too small", while sfdr at ff_hot was still running after 70 minutes. The whole run is over the 30-minute aim because of the whole-core
-benches (minutes = 95 for sfdr and 60 for wakeup).
+CI runs every sign-off bench in parallel. The whole-core benches set its length: wakeup takes 45
+to 50 minutes of CPU a corner and finishes within its 95-minute limit, while sfdr needs about two
+hours a corner and is stopped at its 95-minute limit, so its rows stay pending in CI. `make tone
+CORNER=...` runs the sfdr deck to its end outside CI. The whole run is over the 30-minute aim
+because of the whole-core benches.
 
 ## 3. Contents
 

@@ -61,14 +61,30 @@ The leaf cells are listed below with their currents at typical.
 | zp_adb | P-CDS delay with two flip-around sets and their predict copies, C_e 6 units | 1.0 mA (t2), 0.5 mA (t3, t4) |
 | zp_acc | accumulator, b' array in three branches (two banks for branch 2), P-CDS with its own capacitors, C_e 24 units, output hold | with zp_ota_acc |
 | zp_bias | weak-inversion beta multiplier, start-up, pd, Vocm, replica Vicm, bias_ok timer | about 0.5 mA |
-| zp_vboost | reference of the boosters, holds (vdd + vboost)/2 at a MOS diode | fed from vbn |
+| zp_vboost | supply of the boosters: a bandgap of two pnpMPA devices sets vref, and a regulator holds (vdd + vboost)/2.5 at vref on a 118 pF reservoir | with the boosters' charge |
 | zp_clkgen | divider, parities and slave latches on three shared instants (324 transistors) | |
-| zp_boost | one line from its bootstrap capacitor, held at vboost while the line is low (6 transistors) | 18 instances |
+| zp_boost | one line from its bootstrap capacitor, held at vboost while the line is low, behind a two-inverter input buffer (10 transistors); k counts the line's switch gates and its route | 18 instances |
 
-Every switch in a settling path is an NMOS on a boosted line. The clock system has 448 transistors.
+Every switch in a settling path is an NMOS on a boosted line. The clock system (zp_clkgen, 18 boosters
+and zp_vboost) has 529 transistors and two pnpMPA devices.
 Switches that sit near a rail, the CMFB switches on the tail bias and the dl_rst switches, are plain
 or CMOS devices on VDD-level lines. The kit's safe operating area (1.6 V on each terminal pair) is
 the stress limit.
+
+zp_core places zp_vboost and the 18 boosters in one subcircuit, zp_lines, with an estimated route on
+each line: 0.18 fF/um of Metal3 over about 450 um for the summer and delay-stage lines, 600 um for
+the lines shared with the accumulator and 250 um for the accumulator's own lines (80, 110 and 45 fF).
+The regulator holds vdd + vboost at 2.5 vref, and vref comes from a bandgap, so the line level does
+not follow the supply, the process or vbn. The table below gives the least and greatest level that
+any line holds while high, from 1 ns after its rise to 0.3 ns before its fall (schematic runs,
+reltol 1e-4).
+
+| run | tt | ss_cold | ff_hot | ss, -20 C, 1.32 V | ff, 85 C, 1.08 V |
+|---|---|---|---|---|---|
+| zp_lines on source drives (stability) | 1.527 to 1.540 V | 1.510 to 1.545 V | 1.531 to 1.548 V | | |
+| zp_lines on source drives after a pd release (boost_level) | 1.527 to 1.541 V | 1.509 to 1.545 V | 1.531 to 1.548 V | 1.512 to 1.531 V | 1.537 to 1.550 V |
+| zp_clkgen and zp_lines (clock) | 1.527 to 1.536 V | 1.507 to 1.546 V | 1.531 to 1.548 V | | |
+| whole core, last ten periods (wakeup) | 1.518 to 1.536 V | 1.514 to 1.545 V | 1.519 to 1.548 V | 1.508 to 1.529 V | |
 
 ## 5. Power-down and wake-up
 
@@ -85,11 +101,11 @@ The benches and the rows they serve are listed below. Inputs come through 250 oh
 
 | bench | rows | what runs |
 |---|---|---|
-| sfdr | sfdr, sfdr_typical, passband_gain | whole core for 6.05 us: pd falls at 50 ns, dl_rst at 1.55 us, a 64-period record from 2.75 us |
+| sfdr | sfdr, sfdr_typical, passband_gain | whole core for 6.05 us: pd falls at 50 ns, dl_rst at 1.55 us, a 64-period record from 2.75 us, and the line levels over the record |
 | settle | acc_settling | zp_acc on hand-written line sources, one 0.5 V differential step, 40 mismatch samples at ss_cold |
-| wakeup | wakeup, idd_running, idd_powered_down, soa_reports, soa_reports_high_supply | whole core, zero input, 0.5 us powered down, then 2.5 us |
-| stability | pm_summer, pm_delay, pm_accumulator, pm_common_mode | Tian loop gain of every opamp in its predict and correct networks, and of each CMFB loop |
-| startup | bias_startup | zp_bias with its opamp and vboost loads from a dead supply, pd low, 10 us ramp |
+| wakeup | wakeup, idd_running, idd_powered_down, soa_reports, soa_reports_high_supply | whole core, zero input, 0.5 us powered down, then 2.5 us; the output common mode and the boosted line levels over the last ten periods |
+| stability | pm_summer, pm_delay, pm_accumulator, pm_common_mode, line_level_min, line_level_max | a 1 us transient of zp_lines on its gate loads, then the Tian loop gain of every opamp in its predict and correct networks, and of each CMFB loop, with every switch gate at the least line level |
+| startup | bias_startup, vboost_startup | zp_bias with its opamp and vboost loads, and zp_vboost's bandgap, from a dead supply, pd low, 10 us ramp |
 
 The SFDR record is read two ways, and the worse one counts: each output sample 0.2 ns before the
 line kc ends its correct slot, and each as the mean of the pin waveform over its whole 16.7 ns slot,

@@ -2,7 +2,7 @@
 
 Each entry gives what failed, its cause and the fix, with the run that showed it. Runs are
 schematic runs at tt unless a corner is named. Sections 1 to 4 hold the first cut, sections 5 to 9
-the second.
+the second, and section 10 the repair of the boosted line level.
 
 ## 1. Opamps
 
@@ -96,8 +96,8 @@ the second.
 | "Timestep too small" at RC-timed instants (ss_cold, ff 1.08 V, tt in the whole core) | the RC delay nodes crossed their NAND threshold inside one large step, so a cascade of edges switched within it; the kit's 55 mohm series resistor of cap_cmim on floating plates made it worse | delay capacitors as gate capacitors, series resistors on driven plates, 55 fF on clk, a 0.1 ns step ceiling in long runs; timing the instants by gate delays from ck is the lasting fix (open) |
 | Line drain junction forward biased by 0.36 V at each fall | the bootstrap bottom plate fell faster than the loaded line | kick pull-down weakened; 0.27 V or less at every corner |
 | Lines overshoot by 40 to 60 mV at each rise, 1.64 to 1.69 V at ff_hot and at ss, -20 C, 1.32 V | the kick reaches the bootstrap capacitor before the pass device has shared its charge | level lowered by 18 mV; overshoot open |
-| Settled level 1.435 to 1.635 V over the corners | the vboost loop removes only about 60% of a supply step and its MOS diode reference moves about 40 mV with process and temperature | open |
-| vboost droops 14 to 28 mV after a shared fall | the bootstrap capacitors recharge within about 2 ns while the vboost loop answers in about 15 ns | open |
+| Settled level 1.435 to 1.635 V over the corners | the vboost loop removes only about 60% of a supply step and its MOS diode reference moves about 40 mV with process and temperature | bandgap reference (section 10) |
+| vboost droops 14 to 28 mV after a shared fall | the bootstrap capacitors recharge within about 2 ns while the vboost loop answers in about 15 ns | a 118 pF reservoir on vboost carries the recharge (section 10) |
 | The clock system costs about 17 s of CPU per input period (clock.sp, reltol 1e-3) | 448 PSP devices at about 4.8 Newton iterations a point and 720 points a period | open: a generator of about 120 hand-drawn devices is the next step |
 | PSP reported SOA excesses of 1.8 to 2.8 V in logic cells on a 1.2 V supply | the reports include rejected Newton iterates | the benches count reports after the initial transient solution and also give the stress from the saved waveforms |
 
@@ -106,5 +106,18 @@ the second.
 | failure | cause | fix |
 |---|---|---|
 | The whole-core transients stop with "timestep too small" (sfdr at 2.195 us at tt and 1.671 us at ss_cold, wakeup at 2.703 us at ss_cold) | the RC-timed instants of zp_clkgen, as in section 8; a 0.1 ns step ceiling avoids it but costs about twice the run time | open: instants timed by gate delays |
-| Boosted lines reach only 1.30 V at tt in the core (wakeup, line_high_v) against 1.50 to 1.56 V in the clock bench | the clock bench feeds zp_vboost from a stand-in vbn diode at 2 uA/um, while zp_bias biases vbn at its own density, so vboost comes out lower in the core | open: zp_vboost needs a reference of its own (review finding S3) |
-| Wake-up takes 2.15 to 2.25 us | the stages leave reset only 1.5 us after pd falls, and the output common mode then moves by more than 5 mV | open |
+| Boosted lines reach only 1.30 V at tt in the core (wakeup, line_high_v) against 1.50 to 1.56 V in the clock bench | the clock bench feeds zp_vboost from a stand-in vbn diode at 2 uA/um, while zp_bias biases vbn at its own density, so vboost comes out lower in the core | section 10 |
+| The wakeup bench read 2.25 us at tt and 2.15 us at ff_hot, figures now withdrawn | its window ends 2.5 us after pd falls and took its last period as the settled value while the output common mode still moved; with the line level repaired it moves by +10.9 mV (tt), -51.6 mV (ss_cold) and +9.1 mV (ff_hot) over the last ten periods | settling.wake_time gives no figure unless the last eight periods lie within the tolerance, so wake-up reads as failing; the slow common mode is open |
+
+## 10. Boosted line level
+
+| failure | cause | fix |
+|---|---|---|
+| The stability rows were met with every switch gate on a 1.54 V source while the lines in the core stayed far lower | the bench set the level that the switches were sized for, not the level that the boosters give | the bench runs zp_lines from its zp_bias as zp_core does and gates every loop switch at the least line level; with the MOS-diode reference it read 1.133 V (tt), 1.064 V (ss_cold) and 1.259 V (ff_hot), pm_summer 49.6 deg (tt) and pm_delay 32.7 deg (tt) and 9.7 deg (ss_cold) (stability, block runner) |
+| vboost near zero while the boosters run, lines at 1.13 to 1.15 V at tt (boost_level with the MOS-diode reference) | the reference diode's current came from a 10/0.5 um device on vbn sized for 2 uA/um, and zp_bias sets about half that density, so vref sat near 0.60 V instead of 0.78 V | vref from a bandgap of two pnpMPA devices; vbn only biases the amplifiers and the sink |
+| The clock bench showed 1.50 to 1.56 V while the core did not | it fed zp_vboost from a stand-in vbn diode with an ideal 20 uA | clock.sp takes vbn and bias_ok from zp_bias |
+| Estimated routes of 45 to 110 fF lowered the lines to 1.31 to 1.48 V at tt (stability transient) | each booster's bootstrap capacitor was sized for the switch gates alone | each booster's k counts its route at about 14 fF a unit |
+| With the routes vboost sat 28 mV (tt) and 39 mV (ss_cold) below its set point while the lines ran, and 35 to 88 mV higher while they were idle than while they ran, so the first rises after bias_ok took the bootstrap nodes to 1.61 to 1.67 V (boost_level, tt, ff_hot and ff, 85 C, 1.08 V) | the amplifier's gain of about 20 and a balance current that followed vbn | mirror at 1/12 of a three times wider pass device, 67 kohm in series with 1.2 pF across the mirror; vboost moves 4.0 to 8.5 mV between idle and running lines over five corners (boost_level, with the sink of the next row) |
+| The 1.2 pF wound up after pd fell, and vboost fell back from its overshoot at the slew of the 40 uA sink: not within 0.5% by 1.19 us at ss_cold and at ss, -20 C, 1.32 V (boost_level) | only the sink pulls vboost down | sink of 80 uA at tt; 1.01 us at ss_cold and 1.08 us at ss, -20 C, 1.32 V |
+| e1, o1, e2a and o2a reached only 1.49 V in the core at ff_hot, 44 mV below the same boosters on source drives (wakeup at reltol 1e-3, ff_hot) | the larger boosters loaded zp_clkgen's decode gates (three-input NANDs) so that their inputs fell over about 1 ns, and MND drew charge from the line while the pass device opened | an input buffer of two inverters in zp_boost; the clock bench at tt then reads 1.527 to 1.536 V on every line |
+| The whole-core wake-up bench stopped with "timestep too small" at 1.70 us (tt) and 2.09 us (ss_cold) at reltol 1e-3, at the bandgap's pnpMPA, and at 2.90 us at ss, -20 C, 1.32 V at node clk | the loose tolerance; the MOS-diode reference of the earlier cut had let the tt run finish | the wakeup bench runs at reltol 1e-4 with a 0.1 ns step ceiling, as the sfdr bench |
