@@ -26,9 +26,9 @@ extracted layout yet. Rows not met stand in signoff/pending with their reason.
 
 | row | limit | state | figure and run |
 |---|---|---|---|
-| sfdr, every corner | >= 48 dBc | pending | no figure: the whole-core tone run stops with "timestep too small" at 2.195 us (tt) and 1.671 us (ss_cold), before its record at 2.75 us (sfdr, CI run, schematic); at ff_hot the run was still going after 70 minutes when this cut was recorded |
-| sfdr_typical | >= 52 dBc at tt | pending | as sfdr |
-| passband_gain | +/- 0.2 dB | pending | as sfdr |
+| sfdr, every corner | >= 48 dBc | pending | fails at ss_cold: 45.8 dBc, set by the 17.8125 MHz image (-45.8 dBc; -49.8 dBc at 22.1875 MHz); met at tt (49.6 dBc) and ff_hot (49.8 dBc, set by HD3) (sfdr deck run to its end by make tone at each corner, reltol 1e-4 with a 0.1 ns step ceiling, schematic). The cause of the ss_cold image is not analysed; the delay-line bench gives the summer a complex error at the tone of 1.9e-2 at ss_cold against 5.7e-3 at tt. In CI the bench stops at its 95-minute limit before the record, because the run costs about 59 s of CPU per input period |
+| sfdr_typical | >= 52 dBc at tt | pending | fails at tt: 49.6 dBc on the slot-mean record, set by the 17.8125 MHz image; 56.2 dBc on the point-read record (sfdr deck run to its end by make tone, reltol 1e-4 with a 0.1 ns step ceiling, schematic); cause not analysed; in CI the bench stops at its 95-minute limit |
+| passband_gain | +/- 0.2 dB | pending | fails at ss_cold (-0.259 dB) and at ff_hot (-0.209 dB); met at tt (-0.162 dB) (sfdr deck run to its end by make tone at each corner, reltol 1e-4 with a 0.1 ns step ceiling, schematic); cause not analysed; in CI the bench stops at its 95-minute limit |
 | acc_settling | <= 7 ns, 40 samples at ss_cold | pending | 6.59 to 7.06 ns over the 40 samples (settle, CI run of the second cut, schematic, hand-written line sources, which the review found optimistic) |
 | offset | < 6 mV, 3 sigma | pending | bench and model not built |
 | wakeup | <= 2 us | pending | fails at every corner, tt included, with no figure: the output common mode is still moving when the bench's window ends 2.5 us after pd falls, by +10.9 mV (tt), -51.6 mV (ss_cold), +9.1 mV (ff_hot) and -56.5 mV (ss, -20 C, 1.32 V) over its last ten periods, so it is not within 5 mV of a settled value anywhere in the window (wakeup by tools/run_block.py and wakeup_post.py at each corner, schematic) |

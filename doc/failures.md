@@ -107,6 +107,7 @@ the second, and section 10 the repair of the boosted line level.
 |---|---|---|
 | The whole-core transients stop with "timestep too small" (sfdr at 2.195 us at tt and 1.671 us at ss_cold, wakeup at 2.703 us at ss_cold) | the RC-timed instants of zp_clkgen, as in section 8; a 0.1 ns step ceiling avoids it but costs about twice the run time | open: instants timed by gate delays |
 | Boosted lines reach only 1.30 V at tt in the core (wakeup, line_high_v) against 1.50 to 1.56 V in the clock bench | the clock bench feeds zp_vboost from a stand-in vbn diode at 2 uA/um, while zp_bias biases vbn at its own density, so vboost comes out lower in the core | section 10 |
+| sfdr, sfdr_typical and passband_gain were given only as "no figure, the run stops", so the state of a core whose lines sat near vdd (1.06 to 1.15 V at tt and ss_cold, section 10) went unreported | the whole-core runs at reltol 1e-3 stopped with "timestep too small" before the record, and no run was carried to its record at a tighter tolerance | make tone runs the sfdr deck to its end at reltol 1e-4 with a 0.1 ns step ceiling; with the lines repaired (section 10) sfdr fails at ss_cold (45.8 dBc, 17.8125 MHz image), sfdr_typical at tt (49.6 dBc) and passband_gain at ss_cold (-0.259 dB) and ff_hot (-0.209 dB); open |
 | The wakeup bench read 2.25 us at tt and 2.15 us at ff_hot, figures now withdrawn | its window ends 2.5 us after pd falls and took its last period as the settled value while the output common mode still moved; with the line level repaired it moves by +10.9 mV (tt), -51.6 mV (ss_cold) and +9.1 mV (ff_hot) over the last ten periods | settling.wake_time gives no figure unless the last eight periods lie within the tolerance, so wake-up reads as failing; the slow common mode is open |
 
 ## 10. Boosted line level
