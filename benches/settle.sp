@@ -6,6 +6,9 @@
 .param tclk0=0
 .param trst=45n
 .option num_threads=1
+* A 1 Gohm shunt on every node gives the nodes behind open switches a DC path,
+* so the operating point converges; it is open over the 218 ns run.
+.option rshunt=1e9
 
 * ------------------------------------------------------------------------------
 * Supply and bias

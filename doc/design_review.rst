@@ -368,3 +368,9 @@ The finding below came from runs of the built core, not from a review reading.
      - stability (line_level rows)
      - Lines 1.510 to 1.548 V at every corner; pm rows met.
 
+   * - G1
+     - The accumulator lost 0.17 dB at ff_hot: vocm sat at 0.56 V on a 13 kohm divider, below the opamp's input common mode.
+     - serious
+     - vocm from a PNP and a PTAT current, 2 kohm source.
+     - acc_tone (acc_tone_gain)
+     - -0.077 dB at ff_hot.

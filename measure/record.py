@@ -12,7 +12,7 @@ that is only right at the read instant still shows in the second record.
 
 import numpy as np
 
-from .spectrum import analyse, sample_at, slot_averages
+from .spectrum import analyse, sample_at, slot_averages, tone_fit
 from .wrdata import MeasureError
 
 PERIOD = 50e-9
@@ -21,6 +21,10 @@ RECORD_PERIODS = 64
 TONE_BIN = 7
 READ_EARLY = 0.2e-9
 INPUT_EARLY = 0.5e-9
+
+HELD_INPUTS = ("v(xh)", "v(t1h)", "v(t2h)", "v(t3h)", "v(t4h)")
+TONE = 2.1875e6 / 60e6
+IMAGES = (17.8125e6 / 60e6, 22.1875e6 / 60e6)
 
 LINES = ("p1a e1 o1 e2 o2 e2a o2a s0 s0a s1 s1a d0 d1 d2o d2e kp kpa kc").split()
 SWITCHED_NODES = ("t1p t1n t2p t2n t3p t3n t4p t4n vicm vocm").split()
@@ -102,3 +106,39 @@ def stress(columns, node_names, line_names):
     highest = np.max([columns[name] for name in line_names], axis=0)
     lowest = np.min([columns[name] for name in node_names], axis=0)
     return float(np.max(highest - lowest)), float(np.max(highest))
+
+
+def accumulator_tone(columns, after, periods, bprime, threshold=0.5):
+    """Gain of the accumulator at the tone against the b' sums of its held inputs.
+
+    The inputs x and t1..t4 of a period are taken from their hold, which rises
+    at the start of c1, and branch p of that period is read 0.2 ns before the
+    kc fall that ends slot 2p + 1 of the next period. The gain is the tone of
+    the read output over the tone of the b' sums; each branch's gain is its
+    least-squares slope against its own sums.
+    """
+    time = columns["time"]
+    bprime = np.asarray(bprime, dtype=float)
+    if bprime.shape != (3, 5):
+        raise MeasureError(f"b' has shape {bprime.shape}, not (3, 5)")
+    starts = rising_edges(time, columns["v(hold)"], threshold)
+    starts = starts[starts >= after][:periods + 1]
+    if len(starts) < periods + 1:
+        raise MeasureError(f"the hold rises {len(starts)} times after {after:.4g} s; the record needs {periods + 1}")
+    spacing = np.diff(starts)
+    if np.any(np.abs(spacing - PERIOD) > 0.05e-9):
+        raise MeasureError(f"the hold period runs {spacing.min():.5g} to {spacing.max():.5g} s, not {PERIOD:.4g} s")
+
+    inputs = np.array([sample_at(time, columns[name], starts[:-1] + PERIOD / 2) for name in HELD_INPUTS]).T
+    ideal = inputs @ bprime.T
+    ends = correct_slot_ends(time, columns["v(kc)"], starts[1:])
+    output = sample_at(time, columns["v(outp)"] - columns["v(outn)"], ends - READ_EARLY).reshape(periods, 3)
+
+    ratio = tone_fit(output.ravel(), TONE, IMAGES) / tone_fit(ideal.ravel(), TONE, IMAGES)
+    if ratio.real <= 0:
+        raise MeasureError(f"the output tone is {np.degrees(np.angle(ratio)):.1f} deg from the b' sums; the output is inverted or garbled")
+    figures = {"gain_err_db": 20 * np.log10(abs(ratio)), "phase_err_deg": float(np.degrees(np.angle(ratio)))}
+    for branch in range(3):
+        slope = np.polyfit(ideal[:, branch], output[:, branch], 1)[0]
+        figures[f"branch{branch}_gain_err"] = slope - 1
+    return figures

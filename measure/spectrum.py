@@ -82,3 +82,30 @@ def slot_averages(time, value, starts, width):
         return area[index] + (instant - time[index]) * (value[index] + left) / 2
 
     return (integral(starts + width) - integral(starts)) / width
+
+
+def tone_fit(record, cycles, others=()):
+    """Complex amplitude A of the tone, so that the record holds Re(A exp(j 2 pi cycles n)).
+
+    Frequencies are in cycles per sample. The offset and the sinusoids at the
+    other frequencies are fitted beside the tone by least squares, so a record
+    of a few tone cycles needs no window.
+    """
+    record = np.asarray(record, dtype=float)
+    frequencies = [cycles, *others]
+    if record.ndim != 1 or not np.all(np.isfinite(record)):
+        raise MeasureError("the record is not one row of numbers")
+    if len(record) < 2 * len(frequencies) + 4:
+        raise MeasureError(f"a record of {len(record)} points is too short to fit {len(frequencies)} sinusoids")
+    for frequency in frequencies:
+        if not 0 < frequency < 0.5:
+            raise MeasureError(f"{frequency} cycles per sample lies outside 0..0.5")
+    n = np.arange(len(record))
+    basis = [np.ones(len(record))]
+    for frequency in frequencies:
+        basis += [np.cos(2 * np.pi * frequency * n), np.sin(2 * np.pi * frequency * n)]
+    basis = np.array(basis).T
+    if np.linalg.matrix_rank(basis) < basis.shape[1]:
+        raise MeasureError("the fitted frequencies cannot be told apart in this record")
+    solution, *_ = np.linalg.lstsq(basis, record, rcond=None)
+    return complex(solution[1], -solution[2])

@@ -53,6 +53,32 @@ def test_garbled_record_fails():
         spectrum.analyse(record({7: 0.3}), 0)
 
 
+def test_tone_fit_of_a_short_record_beside_images():
+    n = np.arange(50)
+    tone, image = 7 / 192, 57 / 192
+    samples = 0.05 + 0.2 * np.cos(2 * np.pi * tone * n + 0.7) + 0.02 * np.cos(2 * np.pi * image * n - 1.1)
+    amplitude = spectrum.tone_fit(samples, tone, [image])
+    assert abs(amplitude) == pytest.approx(0.2, rel=1e-9)
+    assert np.angle(amplitude) == pytest.approx(0.7, abs=1e-9)
+
+
+def test_tone_fit_tells_sine_from_cosine():
+    n = np.arange(60)
+    assert np.angle(spectrum.tone_fit(np.sin(2 * np.pi * 0.1 * n), 0.1)) == pytest.approx(-np.pi / 2, abs=1e-9)
+    assert np.angle(spectrum.tone_fit(-np.sin(2 * np.pi * 0.1 * n), 0.1)) == pytest.approx(np.pi / 2, abs=1e-9)
+
+
+@pytest.mark.parametrize("samples, cycles, others", [
+    (np.ones(5), 0.1, ()),
+    (np.r_[np.ones(40), np.nan], 0.1, ()),
+    (np.ones(40), 0.6, ()),
+    (np.ones(40), 0.1, (0.1,)),
+])
+def test_tone_fit_rejects_bad_input(samples, cycles, others):
+    with pytest.raises(MeasureError):
+        spectrum.tone_fit(samples, cycles, others)
+
+
 def test_sample_and_slot_average():
     time = np.array([0.0, 1.0, 2.0, 3.0])
     value = np.array([0.0, 0.0, 1.0, 1.0])

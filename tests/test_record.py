@@ -125,3 +125,83 @@ def test_stress_takes_the_worst_instant(order):
     worst, highest = record.stress(columns, ["n1", "n2"], ["a", "b"])
     assert worst == pytest.approx(1.35)
     assert highest == pytest.approx(1.7)
+
+
+# ------------------------------------------------------------------------------
+# Accumulator tone bench
+# ------------------------------------------------------------------------------
+BPRIME = np.array([[0.01, 0.6, 0.97, 0.28, 0.003],
+                   [0.06, 0.9, 0.72, 0.15, -0.011],
+                   [0.15, 1.15, 0.33, 0.12, -0.028]])
+
+
+def accumulator_table(gains=(1.0, 1.0, 1.0), periods=30, predict=0.0, bprime=BPRIME):
+    """A run as the accumulator tone bench writes it.
+
+    The hold rises at each period start and the inputs change with it; branch p
+    of period n is held on the output from the start of slot 2p + 1 of period
+    n + 1, kc being high over slots 0, 2 and 4 and falling 0.4 ns before each
+    slot ends. In the other slots the output is set to predict.
+    """
+    time = np.arange(0, START + periods * record.PERIOD, STEP)
+    period = np.floor((time - START) / record.PERIOD).astype(int)
+    phase = (time - START) - period * record.PERIOD
+    n = np.maximum(period, 0)
+    theta = 2 * np.pi * 2.1875 / 20
+    inputs = [0.3 * np.cos(theta * n)] + [0.18 * np.cos(theta * (n - k) - 0.6) for k in range(1, 5)]
+    table = {"time": time, "v(hold)": np.where((period >= 0) & (phase < 2e-9), 1.0, 0.0)}
+    for name, value in zip(record.HELD_INPUTS, inputs):
+        table[name] = value
+
+    slot = np.clip((phase // record.SLOT).astype(int), 0, 5)
+    branch = slot // 2
+    previous = np.maximum(period - 1, 0)
+    held = [0.3 * np.cos(theta * previous)] + [0.18 * np.cos(theta * (previous - k) - 0.6) for k in range(1, 5)]
+    ideal = np.array([bprime[p] @ np.array(held) for p in range(3)])
+    y = np.choose(branch, ideal) * np.choose(branch, np.asarray(gains))
+    correcting = slot % 2 == 0
+    y = np.where(correcting & (period >= 1), y, predict)
+    table["v(kc)"] = np.where(correcting & (phase - slot * record.SLOT < record.SLOT - 0.4e-9) & (period >= 0), 1.5, 0.0)
+    table["v(outp)"] = 0.6 + y / 2
+    table["v(outn)"] = 0.6 - y / 2
+    return table
+
+
+def test_accumulator_gain_of_known_run():
+    figures = record.accumulator_tone(accumulator_table(gains=(0.97, 0.97, 0.97)), 2 * record.PERIOD, 24, BPRIME)
+    assert figures["gain_err_db"] == pytest.approx(20 * np.log10(0.97), abs=1e-4)
+    assert figures["phase_err_deg"] == pytest.approx(0.0, abs=1e-3)
+    for branch in range(3):
+        assert figures[f"branch{branch}_gain_err"] == pytest.approx(-0.03, abs=1e-6)
+
+
+def test_accumulator_gain_of_half():
+    figures = record.accumulator_tone(accumulator_table(gains=(0.5, 0.5, 0.5)), 2 * record.PERIOD, 24, BPRIME)
+    assert figures["gain_err_db"] == pytest.approx(20 * np.log10(0.5), abs=1e-4)
+
+
+def test_accumulator_branches_in_either_order():
+    first = record.accumulator_tone(accumulator_table(gains=(0.99, 1.0, 1.02)), 2 * record.PERIOD, 24, BPRIME)
+    second = record.accumulator_tone(accumulator_table(gains=(1.02, 1.0, 0.99)), 2 * record.PERIOD, 24, BPRIME)
+    assert first["branch0_gain_err"] == pytest.approx(-0.01, abs=1e-6)
+    assert first["branch2_gain_err"] == pytest.approx(0.02, abs=1e-6)
+    assert second["branch0_gain_err"] == pytest.approx(0.02, abs=1e-6)
+    assert second["branch2_gain_err"] == pytest.approx(-0.01, abs=1e-6)
+
+
+def test_accumulator_reads_before_kc_falls():
+    figures = record.accumulator_tone(accumulator_table(predict=0.4), 2 * record.PERIOD, 24, BPRIME)
+    assert figures["gain_err_db"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_accumulator_rejects_inverted_short_and_garbled_runs():
+    with pytest.raises(MeasureError):
+        record.accumulator_tone(accumulator_table(gains=(-1.0, -1.0, -1.0)), 2 * record.PERIOD, 24, BPRIME)
+    with pytest.raises(MeasureError):
+        record.accumulator_tone(accumulator_table(periods=20), 2 * record.PERIOD, 24, BPRIME)
+    with pytest.raises(MeasureError):
+        record.accumulator_tone(accumulator_table(), 2 * record.PERIOD, 24, BPRIME[:2])
+    table = accumulator_table()
+    table["v(kc)"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError):
+        record.accumulator_tone(table, 2 * record.PERIOD, 24, BPRIME)

@@ -36,14 +36,18 @@ def write_run(folder, table, log=LOG, low_line=None):
     rows = np.column_stack([table[name] for name in NAMES])[::2]
     rows = np.vstack([rows[:10], rows[9:10], rows[10:]])
     np.savetxt(folder / "sfdr.txt", rows, header=" ".join(NAMES), comments="", fmt="%.9e")
-    time = rows[:, 0]
+    write_lines(folder, rows[:, 0], LINE_NAMES, low_line)
+    (folder / "run.log").write_text(log)
+
+
+def write_lines(folder, time, names, low_line=None):
+    """lines.txt with every line high at 1.54 V for 10 ns of every 25 ns, and low_line at 1.45 V in the last 20 periods."""
     high = np.mod(time, 25e-9) < 10e-9
     late = time > time[-1] - 20 * record.PERIOD
     columns = [time] + [np.where(high, np.where(late, 1.45, 1.54) if name == low_line else 1.54, 0.0)
-                        for name in LINE_NAMES]
-    np.savetxt(folder / "lines.txt", np.column_stack(columns), header=" ".join(["time", *LINE_NAMES]),
+                        for name in names]
+    np.savetxt(folder / "lines.txt", np.column_stack(columns), header=" ".join(["time", *names]),
                comments="", fmt="%.9e")
-    (folder / "run.log").write_text(log)
 
 
 @pytest.fixture

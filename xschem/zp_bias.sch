@@ -138,11 +138,11 @@ C {lab_pin.sym} 2740 550 0 1 {name=l20s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2740 520 0 1 {name=l20b sig_type=std_logic lab=vss}
 T {line clamp} 2760 560 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3140 520 0 0 {name=MD8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3160 490 0 1 {name=l21d sig_type=std_logic lab=vr}
+C {lab_pin.sym} 3160 490 0 1 {name=l21d sig_type=std_logic lab=ve}
 C {lab_pin.sym} 3120 520 0 0 {name=l21g sig_type=std_logic lab=pd}
 C {lab_pin.sym} 3160 550 0 1 {name=l21s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3160 520 0 1 {name=l21b sig_type=std_logic lab=vss}
-T {line clamp, vocm follows through R2} 3180 560 0 0 0.15 0.15 {}
+T {emitter clamp, vocm follows through R2} 3180 560 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3560 520 0 0 {name=MD9 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3580 550 0 1 {name=l22d sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 3540 520 0 0 {name=l22g sig_type=std_logic lab=pdb}
@@ -222,38 +222,37 @@ C {lab_pin.sym} 1480 1070 0 1 {name=l34s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1480 1040 0 1 {name=l34b sig_type=std_logic lab=vss}
 T {decoupling, about 1.5 pF} 1500 1080 0 0 0.15 0.15 {}
 T {vocm reference} 1840 960 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1880 1040 0 0 {name=MP3 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1900 1070 0 1 {name=l35d sig_type=std_logic lab=vr}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 1040 0 0 {name=MP3 l=1u w=72u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1900 1070 0 1 {name=l35d sig_type=std_logic lab=ve}
 C {lab_pin.sym} 1860 1040 0 0 {name=l35g sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1900 1010 0 1 {name=l35s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1900 1040 0 1 {name=l35b sig_type=std_logic lab=vdd}
-T {2 I_ref} 1920 1080 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1040 0 0 {name=MNV l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 1010 0 1 {name=l36d sig_type=std_logic lab=vr}
-C {lab_pin.sym} 2280 1040 0 0 {name=l36g sig_type=std_logic lab=vr}
-C {lab_pin.sym} 2320 1070 0 1 {name=l36s sig_type=std_logic lab=sm}
-C {lab_pin.sym} 2320 1040 0 1 {name=l36b sig_type=std_logic lab=vss}
-T {two diodes at 4 uA/um: their fall with temperature cancels the PTAT current, vr near 0.72 V} 2340 1080 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2720 1040 0 0 {name=MNW l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2740 1010 0 1 {name=l37d sig_type=std_logic lab=sm}
-C {lab_pin.sym} 2700 1040 0 0 {name=l37g sig_type=std_logic lab=sm}
-C {lab_pin.sym} 2740 1070 0 1 {name=l37s sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2740 1040 0 1 {name=l37b sig_type=std_logic lab=vss}
-T {lower diode} 2760 1080 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 3140 1040 0 0 {name=R1 w=1e-6 l=60e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3140 1010 0 1 {name=l38a sig_type=std_logic lab=vr}
+T {9 I_ref, 150 uA at tt: the PNP keeps about 90 uA of it at tt and 30 uA at ss_cold} 1920 1080 0 0 0.15 0.15 {}
+C {sg13g2_pr/pnpMPA.sym} 2300 1040 0 0 {name=Q1 model=pnpMPA w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2320 1010 0 1 {name=l36e sig_type=std_logic lab=ve}
+C {lab_pin.sym} 2280 1040 0 0 {name=l36b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2320 1070 0 1 {name=l36c sig_type=std_logic lab=vss}
+T {unit PNP: Vbe holds its value over process, so vocm does not follow the MOS corners} 2340 1080 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2720 1040 0 0 {name=MP9 l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2740 1070 0 1 {name=l37d sig_type=std_logic lab=vocm}
+C {lab_pin.sym} 2700 1040 0 0 {name=l37g sig_type=std_logic lab=pg}
+C {lab_pin.sym} 2740 1010 0 1 {name=l37s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2740 1040 0 1 {name=l37b sig_type=std_logic lab=vdd}
+T {4 I_ref of PTAT current into the tap: its rise with temperature cancels the PNP's fall} 2760 1080 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 3140 1040 0 0 {name=R1 w=2e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3140 1010 0 1 {name=l38a sig_type=std_logic lab=ve}
 C {lab_pin.sym} 3140 1070 0 1 {name=l38b sig_type=std_logic lab=vocm}
-T {divider to 0.60 V, ratio 0.84} 3180 1080 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 3560 1040 0 0 {name=R2 w=1e-6 l=320e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {3.8 kohm from the emitter} 3180 1080 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 3560 1040 0 0 {name=R2 w=2e-6 l=34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3560 1010 0 1 {name=l39a sig_type=std_logic lab=vocm}
 C {lab_pin.sym} 3560 1070 0 1 {name=l39b sig_type=std_logic lab=vss}
-T {about 100 kohm in all: 6 uA from the diodes} 3600 1080 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3980 1040 0 0 {name=MC3 l=10u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4.4 kohm: vocm is 0.54 Vbe plus 2.0 kohm times the PTAT current, a 2.0 kohm source} 3600 1080 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3980 1040 0 0 {name=MC3 l=10u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4000 1010 0 1 {name=l40d sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3960 1040 0 0 {name=l40g sig_type=std_logic lab=vocm}
 C {lab_pin.sym} 4000 1070 0 1 {name=l40s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4000 1040 0 1 {name=l40b sig_type=std_logic lab=vss}
-T {decoupling against the CMFB refresh charge} 4020 1080 0 0 0.15 0.15 {}
+T {about 6 pF against the CMFB and C_F refresh charge} 4020 1080 0 0 0.15 0.15 {}
 T {bias_ok timer} 160 1220 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1300 0 0 {name=MT1 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1330 0 1 {name=l41d sig_type=std_logic lab=tm}

@@ -1,12 +1,7 @@
 * ============================================================================
 * line_loads.inc  switch gate load of each boosted line
 * ============================================================================
-* each line's switches as one device of their total gate width, channel on 0.6 V through 300 ohm
-.subckt gateload line w=10u
-xm ch line ch 0 sg13_lv_nmos w={w} l=0.13u ng={max(1,floor(w/5u))}
-r ch mid 300
-vmid mid 0 0.6
-.ends
+.include gateload.inc
 xgp1a  p1a gateload w=50u
 xge1   e1  gateload w=100u
 xgo1   o1  gateload w=100u

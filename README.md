@@ -29,22 +29,23 @@ extracted layout yet. Rows not met stand in signoff/pending with their reason.
 | sfdr, every corner | >= 48 dBc | pending | fails at ss_cold: 45.8 dBc, set by the 17.8125 MHz image (-45.8 dBc; -49.8 dBc at 22.1875 MHz); met at tt (49.6 dBc) and ff_hot (49.8 dBc, set by HD3) (sfdr deck run to its end by make tone at each corner, reltol 1e-4 with a 0.1 ns step ceiling, schematic). The cause of the ss_cold image is not analysed; the delay-line bench gives the summer a complex error at the tone of 1.9e-2 at ss_cold against 5.7e-3 at tt. In CI the bench stops at its 95-minute limit before the record, because the run costs about 59 s of CPU per input period |
 | sfdr_typical | >= 52 dBc at tt | pending | fails at tt: 49.6 dBc on the slot-mean record, set by the 17.8125 MHz image; 56.2 dBc on the point-read record (sfdr deck run to its end by make tone, reltol 1e-4 with a 0.1 ns step ceiling, schematic); cause not analysed; in CI the bench stops at its 95-minute limit |
 | passband_gain | +/- 0.2 dB | pending | fails at ss_cold (-0.259 dB) and at ff_hot (-0.209 dB); met at tt (-0.162 dB) (sfdr deck run to its end by make tone at each corner, reltol 1e-4 with a 0.1 ns step ceiling, schematic); cause not analysed; in CI the bench stops at its 95-minute limit |
-| acc_settling | <= 7 ns, 40 samples at ss_cold | pending | 6.59 to 7.06 ns over the 40 samples (settle, CI run of the second cut, schematic, hand-written line sources, which the review found optimistic) |
+| acc_settling | <= 7 ns, 40 samples at ss_cold | pending | 6.70 to 7.05 ns over the 40 samples, three above 7 ns (settle: signoff sim at ss_cold, schematic, hand-written line sources, which the review found optimistic) |
 | offset | < 6 mV, 3 sigma | pending | bench and model not built |
 | wakeup | <= 2 us | pending | fails at every corner, tt included, with no figure: the output common mode is still moving when the bench's window ends 2.5 us after pd falls, by +10.9 mV (tt), -51.6 mV (ss_cold), +9.1 mV (ff_hot) and -56.5 mV (ss, -20 C, 1.32 V) over its last ten periods, so it is not within 5 mV of a settled value anywhere in the window (wakeup by tools/run_block.py and wakeup_post.py at each corner, schematic) |
 | idd_running | <= 9 mA at tt | met | 6.08 mA (wakeup, tt, as for wakeup); 3.61 mA at ss_cold and 9.50 mA at ff_hot for information |
 | idd_powered_down | <= 2 uA at tt | met | 0.131 uA (wakeup, tt, as for wakeup, taken from the transient with clk running); 0.008 uA at ss_cold and 3.38 uA at ff_hot for information |
-| pm_summer | >= 50 deg | met | 77.3 (tt), 76.5 (ss_cold), 79.5 deg (ff_hot), every switch gate at the least line level of that corner's run (stability: signoff sim at tt, the same deck by tools/run_block.py and stability_post.py at ss_cold and ff_hot, schematic) |
-| pm_delay | >= 50 deg | met | 59.5 (tt), 59.9 (ss_cold), 58.3 deg (ff_hot), the predict state of the first delay block (stability, as pm_summer) |
-| pm_accumulator | >= 50 deg | met | 71.3 (tt), 70.0 (ss_cold), 82.9 deg (ff_hot) (stability, as pm_summer) |
-| pm_common_mode | >= 50 deg | pending | 112.2 (tt), 112.5 deg (ss_cold); at ff_hot the accumulator's CMFB loop gain stays below 1, so no crossover (stability, as pm_summer) |
-| bias_startup | <= 0.5% | met | 0 % at the printed precision (tt), 1.8e-3 % (ss_cold), 0 % (ff_hot) (startup: signoff sim at tt, tools/run_block.py at ss_cold and ff_hot, schematic) |
+| pm_summer | >= 50 deg | met | 77.3 (tt), 77.5 (ss_cold), 78.4 deg (ff_hot), every switch gate at the least line level of that corner's run (stability by tools/run_block.py and stability_post.py at each corner, schematic) |
+| pm_delay | >= 50 deg | met | 59.6 (tt), 60.5 (ss_cold), 57.7 deg (ff_hot), the predict state of the first delay block (stability, as pm_summer) |
+| pm_accumulator | >= 50 deg | met | 71.4 (tt), 70.8 (ss_cold), 81.3 deg (ff_hot) (stability, as pm_summer) |
+| pm_common_mode | >= 50 deg | pending | 112.2 (tt), 111.0 deg (ss_cold); at ff_hot the accumulator's CMFB loop gain stays below 1, so no crossover (stability, as pm_summer) |
+| bias_startup | <= 0.5% | met | 0 % at the printed precision at tt, ss_cold and ff_hot (startup by tools/run_block.py at each corner, schematic) |
 | model_agreement | <= 2 dB | pending | model not built |
 | image_band (stretch) | >= 60 dB | pending | model not built; the quantised coefficients alone give 66.15 dB (model/coeffs.py) |
 | sfdr_yield (stretch) | >= 95% | pending | model not built |
 | seq_bench, seq_setup_slack, seq_hold_slack, seq_route_drc | see the specification | pending | zp_seq not built |
 | line_level_min, line_level_max (project rows) | 1.50 to 1.58 V | met | 1.527 to 1.540 V (tt), 1.510 to 1.545 V (ss_cold), 1.531 to 1.548 V (ff_hot): zp_lines fed from zp_bias as in zp_core, on each line's switch gates and estimated route (stability, as pm_summer) |
-| vboost_startup (project row) | <= 0.5% | met | 0 % at the printed precision (tt), 2.2e-4 % (ss_cold), 0 % (ff_hot) (startup, as bias_startup) |
+| vboost_startup (project row) | <= 0.5% | met | 0 % at the printed precision at tt, ss_cold and ff_hot (startup, as bias_startup) |
+| acc_tone_gain (project row) | +/- 0.1 dB | met | -0.038 (tt), -0.023 (ss_cold), -0.077 dB (ff_hot): the accumulator's gain at 2.1875 MHz from x and the taps to the output, on the lines of zp_lines at 1.509 to 1.549 V (acc_tone: signoff sim at tt, tools/run_block.py and acc_tone_post.py at ss_cold and ff_hot, schematic); -0.038, -0.014 and -0.173 dB on the earlier zp_bias (tools/run_block.py) |
 | soa_reports, soa_reports_high_supply (project rows) | 0 reports | pending | 928 (tt), 265 (ss_cold), 9,905 (ff_hot) and 122,678 (ss, -20 C, 1.32 V) reports after the initial transient solution, worst excess 0.24, 0.41, 3.16 and 0.48 V, many from rejected Newton iterates; the saved waveforms give a highest line of 1.568, 1.591, 1.574 and 1.559 V and at most 1.567, 1.579, 1.547 and 1.553 V from a boosted line to a switched node (wakeup, as for wakeup) |
 
 The boosted lines hold 1.518 to 1.536 V (tt), 1.514 to 1.545 V
@@ -68,8 +69,8 @@ Block figures from the design runs (schematic) are listed below.
 |---|---|---|
 | zp_ota A0, over +/- 0.2 V per side | 39.8 dB (tt), 41.0 dB (ss_cold), 30.4 dB (ff_hot) | benches/blocks/ota_ac.sp |
 | vicm | 0.617 V (tt), 0.640 V (ss_cold), 0.599 V (ff_hot) | benches/blocks/ota_ac.sp |
-| vocm over 1.08 to 1.32 V and -20 to 85 C | 0.587 to 0.613 V (tt), 0.636 to 0.669 V (ss), 0.542 to 0.560 V (ff) | benches/blocks/bias_tran.sp |
-| bias_ok after pd falls, slowest line to 0.5% | 0.96 and 0.59 us (tt), 1.33 and 0.85 us (ss_cold), 0.71 and 0.46 us (ff_hot) | benches/blocks/bias_tran.sp |
+| vocm over 1.08 to 1.32 V and -20 to 85 C | 0.584 to 0.610 V (tt), 0.575 to 0.601 V (ss), 0.592 to 0.616 V (ff) | benches/blocks/bias_tran.sp |
+| bias_ok after pd falls, slowest line to 0.5% | 0.96 and 0.59 us (tt), 1.30 and 0.83 us (ss_cold), 0.71 and 0.46 us (ff_hot) | benches/blocks/bias_tran.sp |
 | complex error at the tone: summer, t2, t3, t4 | 5.7e-3, 1.3e-3, 7.4e-4, 8.4e-4 (tt); 1.9e-2, 3.1e-3, 1.4e-3, 1.8e-3 (ss_cold); 7.6e-3, 1.9e-3, 1.0e-3, 1.2e-3 (ff_hot), with predict copies of half the main capacitors | benches/blocks/delay_line.sp |
 | output common-mode step between slots, t1 to t4 | 3.1 / 3.2 / 1.6 / 1.2 mV (tt), 4.5 mV or less at every corner | benches/blocks/delay_line.sp |
 | accumulator correct-slot tau, settle time, branch reset residual | 1.23 ns, 6.91 ns, 5.3e-5 % or less (ss_cold, one nominal sample, C_e 24 units) | benches/settle.sp |

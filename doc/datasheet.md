@@ -60,7 +60,7 @@ The leaf cells are listed below with their currents at typical.
 | zp_sumdelay | summer/delay with same-sample correction, x and a1..a4 in two sets, predict copies, C_e 16 units | 2.0 mA |
 | zp_adb | P-CDS delay with two flip-around sets and their predict copies, C_e 6 units | 1.0 mA (t2), 0.5 mA (t3, t4) |
 | zp_acc | accumulator, b' array in three branches (two banks for branch 2), P-CDS with its own capacitors, C_e 24 units, output hold | with zp_ota_acc |
-| zp_bias | weak-inversion beta multiplier, start-up, pd, Vocm, replica Vicm, bias_ok timer | about 0.5 mA |
+| zp_bias | weak-inversion beta multiplier, start-up, pd, Vocm from a PNP and a PTAT current, replica Vicm, bias_ok timer | 0.68 mA |
 | zp_vboost | supply of the boosters: a bandgap of two pnpMPA devices sets vref, and a regulator holds (vdd + vboost)/2.5 at vref on a 118 pF reservoir | with the boosters' charge |
 | zp_clkgen | divider, parities and slave latches on three shared instants (324 transistors) | |
 | zp_boost | one line from its bootstrap capacitor, held at vboost while the line is low, behind a two-inverter input buffer (10 transistors); k counts the line's switch gates and its route | 18 instances |
@@ -86,6 +86,18 @@ reltol 1e-4).
 | zp_clkgen and zp_lines (clock) | 1.527 to 1.536 V | 1.507 to 1.546 V | 1.531 to 1.548 V | | |
 | whole core, last ten periods (wakeup) | 1.518 to 1.536 V | 1.514 to 1.545 V | 1.519 to 1.548 V | 1.508 to 1.529 V | |
 
+zp_bias makes vocm as 0.54 Vbe of a unit PNP plus 2.0 kohm times a PTAT current of four times the
+reference current, so it does not follow the MOS process corner, and it drives the switched
+capacitors that reset to it from a 2.0 kohm source with about 6 pF. The table below gives vocm at
+each process corner, from operating points over 1.08, 1.2 and 1.32 V and -20, 27 and 85 C with the
+corner's passives, and the shift and ripple under bias_tran's switched load (bias_tran, schematic).
+
+| process | tt | ss, wcs | ff, bcs |
+|---|---|---|---|
+| vocm at the corner of the rows | 0.599 V | 0.582 V | 0.611 V |
+| vocm over supply and temperature | 0.584 to 0.610 V | 0.575 to 0.601 V | 0.592 to 0.616 V |
+| shift and ripple under the switched load | -0.06 mV, 1.35 mV | -0.10 mV, 1.33 mV | -0.02 mV, 1.38 mV |
+
 ## 5. Power-down and wake-up
 
 While pd is high every current is off, clk is gated at its first gate, the lines are low and the
@@ -104,6 +116,7 @@ The benches and the rows they serve are listed below. Inputs come through 250 oh
 | sfdr | sfdr, sfdr_typical, passband_gain | whole core for 6.05 us: pd falls at 50 ns, dl_rst at 1.55 us, a 64-period record from 2.75 us, and the line levels over the record |
 | settle | acc_settling | zp_acc on hand-written line sources, one 0.5 V differential step, 40 mismatch samples at ss_cold |
 | wakeup | wakeup, idd_running, idd_powered_down, soa_reports, soa_reports_high_supply | whole core, zero input, 0.5 us powered down, then 2.5 us; the output common mode and the boosted line levels over the last ten periods |
+| acc_tone | acc_tone_gain | zp_acc with its own zp_bias and the lines of zp_lines, the taps held at the tone as zp_core presents them; the gain at 2.1875 MHz of 24 periods of output against the b' sums of the held inputs |
 | stability | pm_summer, pm_delay, pm_accumulator, pm_common_mode, line_level_min, line_level_max | a 1 us transient of zp_lines on its gate loads, then the Tian loop gain of every opamp in its predict and correct networks, and of each CMFB loop, with every switch gate at the least line level |
 | startup | bias_startup, vboost_startup | zp_bias with its opamp and vboost loads, and zp_vboost's bandgap, from a dead supply, pd low, 10 us ramp |
 

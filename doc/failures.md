@@ -2,7 +2,8 @@
 
 Each entry gives what failed, its cause and the fix, with the run that showed it. Runs are
 schematic runs at tt unless a corner is named. Sections 1 to 4 hold the first cut, sections 5 to 9
-the second, and section 10 the repair of the boosted line level.
+the second, section 10 the repair of the boosted line level, and section 11 the accumulator's gain
+at ff_hot.
 
 ## 1. Opamps
 
@@ -122,3 +123,16 @@ the second, and section 10 the repair of the boosted line level.
 | The 1.2 pF wound up after pd fell, and vboost fell back from its overshoot at the slew of the 40 uA sink: not within 0.5% by 1.19 us at ss_cold and at ss, -20 C, 1.32 V (boost_level) | only the sink pulls vboost down | sink of 80 uA at tt; 1.01 us at ss_cold and 1.08 us at ss, -20 C, 1.32 V |
 | e1, o1, e2a and o2a reached only 1.49 V in the core at ff_hot, 44 mV below the same boosters on source drives (wakeup at reltol 1e-3, ff_hot) | the larger boosters loaded zp_clkgen's decode gates (three-input NANDs) so that their inputs fell over about 1 ns, and MND drew charge from the line while the pass device opened | an input buffer of two inverters in zp_boost; the clock bench at tt then reads 1.527 to 1.536 V on every line |
 | The whole-core wake-up bench stopped with "timestep too small" at 1.70 us (tt) and 2.09 us (ss_cold) at reltol 1e-3, at the bandgap's pnpMPA, and at 2.90 us at ss, -20 C, 1.32 V at node clk | the loose tolerance; the MOS-diode reference of the earlier cut had let the tt run finish | the wakeup bench runs at reltol 1e-4 with a 0.1 ns step ceiling, as the sfdr bench |
+
+## 11. Accumulator gain at ff_hot
+
+| failure | cause | fix |
+|---|---|---|
+| passband_gain missed at ff_hot after the line-level repair (-0.209 dB, sfdr deck by make tone), and no bench measured the accumulator alone at the tone on the lines of zp_lines | not a block fault of the line repair: the accumulator's opamp ran its output common mode 60 to 100 mV below its input common mode at ff_hot, so the lower half of the swing reached the cascode's triode edge and the tone was compressed (-0.099 dB at half the amplitude against -0.175 dB, a copy of acc_tone on hand-written 1.54 V line sources, not committed) | bench acc_tone and project row acc_tone_gain (+/- 0.1 dB); on the old zp_bias it reads -0.038 (tt), -0.014 (ss_cold) and -0.173 dB (ff_hot), so the row fails at ff_hot |
+| vocm at 0.560 V at ff_hot and 0.652 V at ss_cold, 0.542 to 0.669 V over supply and temperature at the three process corners (bias_tran), against 0.60 V +/- 20 mV | two NMOS diodes on a PTAT current, divided by 0.84, follow the MOS threshold of the process corner | vocm from a PNP: 0.54 Vbe plus 2.0 kohm times a PTAT current of 4 I_ref; 0.582 (ss_cold), 0.599 (tt) and 0.611 V (ff_hot), 0.575 to 0.616 V over the 27 crossings (bias_tran) |
+| In the accumulator run at ff_hot vocm swung between 0.506 and 0.544 V within a period, 20 to 50 mV under its operating point (the same copy of acc_tone); with vocm held at 0.560 V by a bench source the loss was -0.142 dB, and at 0.600 V -0.083 dB | a 13 kohm divider with 2 pF held vocm against the C_F resets and the CMFB refresh | the new divider is a 2.0 kohm source with about 6 pF; bias_tran's switched load moves it by 0.1 mV with 1.4 mV of ripple, against 2.4 mV and 5.4 mV before |
+| The loss grew when the lines rose from about 1.26 to 1.54 V (-0.131 against -0.175 dB, the same copy of acc_tone at ff_hot) | the opamp's input common mode sits 35 to 45 mV above vicm in the correct slot, the charge of the switch edges, and higher lines lift it further, which narrows the same window (inferred from these runs, not separated further) | left as it is: with vocm at 0.60 V the loss is -0.077 dB at ff_hot (acc_tone) |
+| A first sizing of the new reference (3.3 kohm from the emitter, 4 I_ref into it) let vocm fall to 0.47 V at ss_cold and 0.52 V at tt, -20 C (operating points of zp_bias alone, not committed) | the divider drew more current from the emitter than the mirror gave, so the PNP turned off | 9 I_ref into the emitter and 3.8 kohm, so the PNP keeps about 30 uA at ss_cold |
+| acc_tone's operating point failed at every corner with the new reference (gmin and source stepping) | with pd low from the start every accumulator node behind an open switch floated at the operating point, while zp_lines held its lines low | the bench starts powered down and releases pd at 50 ns, as the core does |
+| The settle bench's operating point failed at ss_cold with the new reference, and on the earlier zp_bias it had been found only by ngspice's transient fallback after gmin and source stepping failed | the nodes behind the open switches have no DC path | a 1 Gohm shunt on every node (.option rshunt); 6.70 to 7.05 ns over the 40 samples (signoff sim), against 6.59 to 7.06 ns in the earlier CI run |
+
