@@ -369,8 +369,8 @@ The finding below came from runs of the built core, not from a review reading.
      - Lines 1.510 to 1.548 V at every corner; pm rows met.
 
    * - G1
-     - The accumulator lost 0.17 dB at ff_hot: vocm sat at 0.56 V on a 13 kohm divider, below the opamp's input common mode.
+     - Accumulator lost 0.17 dB at ff_hot: vocm at 0.56 V, on 13 kohm, sat below the opamp's input common mode.
      - serious
      - vocm from a PNP and a PTAT current, 2 kohm source.
      - acc_tone (acc_tone_gain)
-     - -0.077 dB at ff_hot.
+     - acc_tone -0.077 dB, passband_gain -0.163 dB at ff_hot.

@@ -26,14 +26,14 @@ extracted layout yet. Rows not met stand in signoff/pending with their reason.
 
 | row | limit | state | figure and run |
 |---|---|---|---|
-| sfdr, every corner | >= 48 dBc | pending | fails at ss_cold: 45.8 dBc, set by the 17.8125 MHz image (-45.8 dBc; -49.8 dBc at 22.1875 MHz); met at tt (49.6 dBc) and ff_hot (49.8 dBc, set by HD3) (sfdr deck run to its end by make tone at each corner, reltol 1e-4 with a 0.1 ns step ceiling, schematic). The cause of the ss_cold image is not analysed; the delay-line bench gives the summer a complex error at the tone of 1.9e-2 at ss_cold against 5.7e-3 at tt. In CI the bench stops at its 95-minute limit before the record, because the run costs about 59 s of CPU per input period |
-| sfdr_typical | >= 52 dBc at tt | pending | fails at tt: 49.6 dBc on the slot-mean record, set by the 17.8125 MHz image; 56.2 dBc on the point-read record (sfdr deck run to its end by make tone, reltol 1e-4 with a 0.1 ns step ceiling, schematic); cause not analysed; in CI the bench stops at its 95-minute limit |
-| passband_gain | +/- 0.2 dB | pending | fails at ss_cold (-0.259 dB) and at ff_hot (-0.209 dB); met at tt (-0.162 dB) (sfdr deck run to its end by make tone at each corner, reltol 1e-4 with a 0.1 ns step ceiling, schematic); cause not analysed; in CI the bench stops at its 95-minute limit |
+| sfdr, every corner | >= 48 dBc | pending | fails at ss_cold: 45.9 dBc, set by the 17.8125 MHz image (-45.9 dBc; -49.8 dBc at 22.1875 MHz); met at tt (49.7 dBc) and ff_hot (50.0 dBc, set by the 17.8125 MHz image) (sfdr deck run to its end by make tone at each corner, reltol 1e-4 with a 0.1 ns step ceiling, schematic). The cause of the ss_cold image is not analysed; the delay-line bench gives the summer a complex error at the tone of 1.9e-2 at ss_cold against 5.7e-3 at tt. In CI the bench stops at its 95-minute limit before the record, because the run costs about 70 s of CPU per input period |
+| sfdr_typical | >= 52 dBc at tt | pending | fails at tt: 49.7 dBc on the slot-mean record, set by the 17.8125 MHz image; 56.0 dBc on the point-read record (sfdr deck run to its end by make tone, reltol 1e-4 with a 0.1 ns step ceiling, schematic); cause not analysed; in CI the bench stops at its 95-minute limit |
+| passband_gain | +/- 0.2 dB | pending | fails at ss_cold (-0.231 dB); met at tt (-0.141 dB) and ff_hot (-0.163 dB) (sfdr deck run to its end by make tone at each corner, reltol 1e-4 with a 0.1 ns step ceiling, schematic); the accumulator alone gives -0.023 dB at ss_cold (acc_tone), and the rest of the ss_cold loss is not analysed; in CI the bench stops at its 95-minute limit |
 | acc_settling | <= 7 ns, 40 samples at ss_cold | pending | 6.70 to 7.05 ns over the 40 samples, three above 7 ns (settle: signoff sim at ss_cold, schematic, hand-written line sources, which the review found optimistic) |
 | offset | < 6 mV, 3 sigma | pending | bench and model not built |
-| wakeup | <= 2 us | pending | fails at every corner, tt included, with no figure: the output common mode is still moving when the bench's window ends 2.5 us after pd falls, by +10.9 mV (tt), -51.6 mV (ss_cold), +9.1 mV (ff_hot) and -56.5 mV (ss, -20 C, 1.32 V) over its last ten periods, so it is not within 5 mV of a settled value anywhere in the window (wakeup by tools/run_block.py and wakeup_post.py at each corner, schematic) |
-| idd_running | <= 9 mA at tt | met | 6.08 mA (wakeup, tt, as for wakeup); 3.61 mA at ss_cold and 9.50 mA at ff_hot for information |
-| idd_powered_down | <= 2 uA at tt | met | 0.131 uA (wakeup, tt, as for wakeup, taken from the transient with clk running); 0.008 uA at ss_cold and 3.38 uA at ff_hot for information |
+| wakeup | <= 2 us | pending | met at tt (1.90 us) and ff_hot (1.75 us); fails at ss_cold with no figure, because the output common mode still moves by -19.7 mV over the last ten periods of the window, which ends 2.5 us after pd falls (wakeup: CI run, schematic) |
+| idd_running | <= 9 mA at tt | met | 6.24 mA (wakeup, tt, as for wakeup); 3.80 mA at ss_cold and 9.74 mA at ff_hot for information |
+| idd_powered_down | <= 2 uA at tt | met | 0.131 uA (wakeup, tt, as for wakeup, taken from the transient with clk running); 0.009 uA at ss_cold and 3.40 uA at ff_hot for information |
 | pm_summer | >= 50 deg | met | 77.3 (tt), 77.5 (ss_cold), 78.4 deg (ff_hot), every switch gate at the least line level of that corner's run (stability by tools/run_block.py and stability_post.py at each corner, schematic) |
 | pm_delay | >= 50 deg | met | 59.6 (tt), 60.5 (ss_cold), 57.7 deg (ff_hot), the predict state of the first delay block (stability, as pm_summer) |
 | pm_accumulator | >= 50 deg | met | 71.4 (tt), 70.8 (ss_cold), 81.3 deg (ff_hot) (stability, as pm_summer) |
@@ -45,22 +45,22 @@ extracted layout yet. Rows not met stand in signoff/pending with their reason.
 | seq_bench, seq_setup_slack, seq_hold_slack, seq_route_drc | see the specification | pending | zp_seq not built |
 | line_level_min, line_level_max (project rows) | 1.50 to 1.58 V | met | 1.527 to 1.540 V (tt), 1.510 to 1.545 V (ss_cold), 1.531 to 1.548 V (ff_hot): zp_lines fed from zp_bias as in zp_core, on each line's switch gates and estimated route (stability, as pm_summer) |
 | vboost_startup (project row) | <= 0.5% | met | 0 % at the printed precision at tt, ss_cold and ff_hot (startup, as bias_startup) |
-| acc_tone_gain (project row) | +/- 0.1 dB | met | -0.038 (tt), -0.023 (ss_cold), -0.077 dB (ff_hot): the accumulator's gain at 2.1875 MHz from x and the taps to the output, on the lines of zp_lines at 1.509 to 1.549 V (acc_tone: signoff sim at tt, tools/run_block.py and acc_tone_post.py at ss_cold and ff_hot, schematic); -0.038, -0.014 and -0.173 dB on the earlier zp_bias (tools/run_block.py) |
-| soa_reports, soa_reports_high_supply (project rows) | 0 reports | pending | 928 (tt), 265 (ss_cold), 9,905 (ff_hot) and 122,678 (ss, -20 C, 1.32 V) reports after the initial transient solution, worst excess 0.24, 0.41, 3.16 and 0.48 V, many from rejected Newton iterates; the saved waveforms give a highest line of 1.568, 1.591, 1.574 and 1.559 V and at most 1.567, 1.579, 1.547 and 1.553 V from a boosted line to a switched node (wakeup, as for wakeup) |
+| acc_tone_gain (project row) | +/- 0.1 dB | met | -0.038 (tt), -0.023 (ss_cold), -0.077 dB (ff_hot): the accumulator's gain at 2.1875 MHz from x and the taps to the output, on the lines of zp_lines at 1.509 to 1.549 V (acc_tone: signoff sim at tt, tools/run_block.py and acc_tone_post.py at ss_cold and ff_hot, schematic) |
+| soa_reports, soa_reports_high_supply (project rows) | 0 reports | pending | 841 (tt), 240 (ss_cold), 10,521 (ff_hot) and 124,790 (ss, -20 C, 1.32 V) reports after the initial transient solution, worst excess 0.16, 0.32, 5.57 and 0.48 V, many from rejected Newton iterates; the saved waveforms give a highest line of 1.568, 1.594, 1.575 and 1.564 V and at most 1.567, 1.578, 1.546 and 1.552 V from a boosted line to a switched node (wakeup, as for wakeup) |
 
-The boosted lines hold 1.518 to 1.536 V (tt), 1.514 to 1.545 V
-(ss_cold), 1.519 to 1.548 V (ff_hot) and 1.508 to 1.529 V (ss, -20 C, 1.32 V) over the last ten
-periods of the whole-core wakeup runs, and 1.518 to 1.536 V (tt), 1.516 to 1.545 V (ss_cold) and
-1.519 to 1.548 V (ff_hot) over the sfdr records, with an estimated route load on each line. The
+The boosted lines hold 1.519 to 1.536 V (tt), 1.514 to 1.543 V
+(ss_cold), 1.521 to 1.548 V (ff_hot) and 1.507 to 1.526 V (ss, -20 C, 1.32 V) over the last ten
+periods of the whole-core wakeup runs, and 1.519 to 1.536 V (tt), 1.516 to 1.543 V (ss_cold) and
+1.521 to 1.548 V (ff_hot) over the sfdr records, with an estimated route load on each line. The
 output spectrum at tt is drawn in doc/spectrum_tt.png (make main).
 
 ![spectrum at tt](doc/spectrum_tt.png)
 
-The whole macro costs 58.6 s of CPU per input period at tt on average over its 6.05 us sfdr run
-(7,036 s, 2,508 time points a period; 59.8 and 59.3 s at ss_cold and ff_hot, three runs side by
-side on the machine), against the budget of 20 s. The 0.1 ns step ceiling alone forces 500 points
+The whole macro costs 72.5 s of CPU per input period at tt on average over its 6.05 us sfdr run
+(2,506 time points a period; 68.6 and 70.1 s at ss_cold and ff_hot, three runs side by side with a
+CI run on the machine), against the budget of 20 s. The 0.1 ns step ceiling alone forces 500 points
 a period; at reltol 1e-3 the whole-core runs stop with "timestep too small" at the instants of
-zp_clkgen and at the bandgap. The wakeup runs cost 53.6 to 59.9 s a period. The simulator tolerance
+zp_clkgen and at the bandgap. The wakeup runs in CI cost 71.0 to 82.5 s a period. The simulator tolerance
 was not chosen by the planned comparison with a reltol 3e-5 run.
 
 Block figures from the design runs (schematic) are listed below.
@@ -102,8 +102,9 @@ Other targets: `make tone CORNER=ss_cold` runs the sfdr deck to its end at one c
 `make signoff` runs the whole sign-off configuration. CI (.ci/run) runs the tests and then
 `signoff run` on every configuration in signoff/.
 
-CI runs every sign-off bench in parallel. The whole-core benches set its length: wakeup takes 45
-to 50 minutes of CPU a corner and finishes within its 95-minute limit, while sfdr needs about two
+CI runs every sign-off bench in parallel. The whole-core benches set its length: wakeup took 71 to
+83 s of CPU a period in the last CI run, 59 to 69 minutes a corner, and finished within its
+95-minute limit, while sfdr needs about two
 hours a corner and is stopped at its 95-minute limit, so its rows stay pending in CI. `make tone
 CORNER=...` runs the sfdr deck to its end outside CI. The whole run is over the 30-minute aim
 because of the whole-core benches.

@@ -129,8 +129,8 @@ at ff_hot.
 | failure | cause | fix |
 |---|---|---|
 | passband_gain missed at ff_hot after the line-level repair (-0.209 dB, sfdr deck by make tone), and no bench measured the accumulator alone at the tone on the lines of zp_lines | not a block fault of the line repair: the accumulator's opamp ran its output common mode 60 to 100 mV below its input common mode at ff_hot, so the lower half of the swing reached the cascode's triode edge and the tone was compressed (-0.099 dB at half the amplitude against -0.175 dB, a copy of acc_tone on hand-written 1.54 V line sources, not committed) | bench acc_tone and project row acc_tone_gain (+/- 0.1 dB); on the old zp_bias it reads -0.038 (tt), -0.014 (ss_cold) and -0.173 dB (ff_hot), so the row fails at ff_hot |
-| vocm at 0.560 V at ff_hot and 0.652 V at ss_cold, 0.542 to 0.669 V over supply and temperature at the three process corners (bias_tran), against 0.60 V +/- 20 mV | two NMOS diodes on a PTAT current, divided by 0.84, follow the MOS threshold of the process corner | vocm from a PNP: 0.54 Vbe plus 2.0 kohm times a PTAT current of 4 I_ref; 0.582 (ss_cold), 0.599 (tt) and 0.611 V (ff_hot), 0.575 to 0.616 V over the 27 crossings (bias_tran) |
-| In the accumulator run at ff_hot vocm swung between 0.506 and 0.544 V within a period, 20 to 50 mV under its operating point (the same copy of acc_tone); with vocm held at 0.560 V by a bench source the loss was -0.142 dB, and at 0.600 V -0.083 dB | a 13 kohm divider with 2 pF held vocm against the C_F resets and the CMFB refresh | the new divider is a 2.0 kohm source with about 6 pF; bias_tran's switched load moves it by 0.1 mV with 1.4 mV of ripple, against 2.4 mV and 5.4 mV before |
+| vocm at 0.560 V at ff_hot and 0.652 V at ss_cold, 0.542 to 0.669 V over supply and temperature at the three process corners (bias_tran), against 0.60 V +/- 20 mV | two NMOS diodes on a PTAT current, divided by 0.84, follow the MOS threshold of the process corner | vocm from a PNP: 0.54 Vbe plus 2.0 kohm times a PTAT current of 4 I_ref; 0.582 (ss_cold), 0.599 (tt) and 0.611 V (ff_hot), 0.575 to 0.616 V over the 27 crossings (bias_tran); passband_gain -0.141 (tt), -0.231 (ss_cold) and -0.163 dB (ff_hot), sfdr 49.7, 45.9 and 50.0 dBc (sfdr deck by make tone) |
+| In the accumulator run at ff_hot vocm swung between 0.506 and 0.544 V within a period, 20 to 50 mV under its operating point (the same copy of acc_tone); with vocm held at 0.560 V by a bench source the loss was -0.142 dB, and at 0.600 V -0.083 dB | a 13 kohm divider with 2 pF held vocm against the C_F resets and the CMFB refresh | the new divider is a 2.0 kohm source with about 6 pF; bias_tran's switched load moves it by 0.1 mV with 1.4 mV of ripple, against 2.4 mV and 5.4 mV before; the wakeup bench's output common mode now settles at tt (1.90 us) and ff_hot (1.75 us) and drifts -19.7 mV at ss_cold, against +10.9, +9.1 and -51.6 mV before (CI run) |
 | The loss grew when the lines rose from about 1.26 to 1.54 V (-0.131 against -0.175 dB, the same copy of acc_tone at ff_hot) | the opamp's input common mode sits 35 to 45 mV above vicm in the correct slot, the charge of the switch edges, and higher lines lift it further, which narrows the same window (inferred from these runs, not separated further) | left as it is: with vocm at 0.60 V the loss is -0.077 dB at ff_hot (acc_tone) |
 | A first sizing of the new reference (3.3 kohm from the emitter, 4 I_ref into it) let vocm fall to 0.47 V at ss_cold and 0.52 V at tt, -20 C (operating points of zp_bias alone, not committed) | the divider drew more current from the emitter than the mirror gave, so the PNP turned off | 9 I_ref into the emitter and 3.8 kohm, so the PNP keeps about 30 uA at ss_cold |
 | acc_tone's operating point failed at every corner with the new reference (gmin and source stepping) | with pd low from the start every accumulator node behind an open switch floated at the operating point, while zp_lines held its lines low | the bench starts powered down and releases pd at 50 ns, as the core does |
