@@ -23,8 +23,9 @@ READ_EARLY = 0.2e-9
 INPUT_EARLY = 0.5e-9
 
 HELD_INPUTS = ("v(xh)", "v(t1h)", "v(t2h)", "v(t3h)", "v(t4h)")
-TONE = 2.1875e6 / 60e6
-IMAGES = (17.8125e6 / 60e6, 22.1875e6 / 60e6)
+OUTPUT_SAMPLES = 3 * RECORD_PERIODS
+TONE = TONE_BIN / OUTPUT_SAMPLES
+IMAGES = ((RECORD_PERIODS - TONE_BIN) / OUTPUT_SAMPLES, (RECORD_PERIODS + TONE_BIN) / OUTPUT_SAMPLES)
 
 LINES = ("p1a e1 o1 e2 o2 e2a o2a s0 s0a s1 s1a d0 d1 d2o d2e kp kpa kc").split()
 SWITCHED_NODES = ("t1p t1n t2p t2n t3p t3n t4p t4n vicm vocm").split()
@@ -55,16 +56,20 @@ def correct_slot_ends(time, kc, starts):
     return np.array(ends).ravel()
 
 
-def period_starts(time, dac_clk, threshold, after):
-    """c1 starts of the record's input periods, the first at or after the given time."""
-    edges = rising_edges(time, dac_clk, threshold)
+def period_starts(time, clock, threshold, after, periods=RECORD_PERIODS):
+    """c1 starts of a record of input periods, from the rising edges of a clock at c1, the first at or after the given time.
+
+    One edge more than the record needs must follow, so that the last period
+    is known to be whole.
+    """
+    edges = rising_edges(time, clock, threshold)
     edges = edges[edges >= after]
-    if len(edges) < RECORD_PERIODS + 2:
-        raise MeasureError(f"dac_clk has {len(edges)} rising edges after {after:.4g} s; the record needs {RECORD_PERIODS + 2}")
-    spacing = np.diff(edges[:RECORD_PERIODS + 2])
+    if len(edges) < periods + 2:
+        raise MeasureError(f"the clock has {len(edges)} rising edges after {after:.4g} s; the record needs {periods + 2}")
+    spacing = np.diff(edges[:periods + 2])
     if np.any(np.abs(spacing - PERIOD) > 0.05e-9):
-        raise MeasureError(f"dac_clk period runs {spacing.min():.5g} to {spacing.max():.5g} s, not {PERIOD:.4g} s")
-    return edges[:RECORD_PERIODS + 1]
+        raise MeasureError(f"the clock period runs {spacing.min():.5g} to {spacing.max():.5g} s, not {PERIOD:.4g} s")
+    return edges[:periods + 1]
 
 
 def tone_spectra(columns, threshold, after):
@@ -121,13 +126,7 @@ def accumulator_tone(columns, after, periods, bprime, threshold=0.5):
     bprime = np.asarray(bprime, dtype=float)
     if bprime.shape != (3, 5):
         raise MeasureError(f"b' has shape {bprime.shape}, not (3, 5)")
-    starts = rising_edges(time, columns["v(hold)"], threshold)
-    starts = starts[starts >= after][:periods + 1]
-    if len(starts) < periods + 1:
-        raise MeasureError(f"the hold rises {len(starts)} times after {after:.4g} s; the record needs {periods + 1}")
-    spacing = np.diff(starts)
-    if np.any(np.abs(spacing - PERIOD) > 0.05e-9):
-        raise MeasureError(f"the hold period runs {spacing.min():.5g} to {spacing.max():.5g} s, not {PERIOD:.4g} s")
+    starts = period_starts(time, columns["v(hold)"], threshold, after, periods)
 
     inputs = np.array([sample_at(time, columns[name], starts[:-1] + PERIOD / 2) for name in HELD_INPUTS]).T
     ideal = inputs @ bprime.T
